@@ -1,0 +1,2 @@
+tgate_ron
+.end
