@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# Makefile   Tables, sizing, netlists, layouts, tests and sign-off
+# ---------------------------------------------------------------------------
+
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+FINSIZER := $(VENV)/bin/finsizer
+DESIGN   := designs/first_integrator.toml
+SIZING   := build/sizing/first_integrator.json
+CONFIG   := signoff/first_integrator.toml
+CELLS    := tgate_in tgate_ref
+
+.PHONY: all install tables sizing netlists layouts compare test signoff clean
+
+all: layouts
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Build steps
+# ---------------------------------------------------------------------------
+
+tables: build/tables/.done
+
+build/tables/.done: $(VENV)/.installed finsizer/tables.py finsizer/ngspice.py signoff/first_integrator.limits.toml
+	$(FINSIZER) tables
+	touch $@
+
+sizing: $(SIZING)
+
+$(SIZING): build/tables/.done $(DESIGN) finsizer/sizing.py finsizer/equations.py finsizer/lookup.py
+	$(FINSIZER) size $(DESIGN)
+
+netlists: build/spice/.done
+
+build/spice/.done: $(SIZING) $(wildcard xschem/*.sch) finsizer/netlist.py
+	$(FINSIZER) netlist
+	touch $@
+
+layouts: build/gds/.done
+
+build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout*)
+	$(FINSIZER) layout
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Agreement, tests and sign-off
+# ---------------------------------------------------------------------------
+
+compare: build/compare/ron.json
+
+build/compare/ron.json: build/gds/.done benches/tgate_ron.sp finsizer/compare.py
+	$(FINSIZER) compare --extracted
+
+test: all compare
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

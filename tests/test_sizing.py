@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# test_sizing.py   Gate sizing on hand-worked square-law tables
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from finsizer import sizing
+from finsizer.corners import Corner
+from finsizer.errors import FinsizerError
+
+DESIGN = Path("designs/first_integrator.toml")
+
+
+class SquareLaw:
+    """A table stand-in: g_ds = k (W/L) (V_GS - V_TH) at V_DS = 0."""
+
+    width = 5.0
+
+    def __init__(self, k, v_th):
+        self.k, self.v_th = k, v_th
+
+    def lookup(self, name, L, VGS, VDS, VSB):
+        if name == "vth":
+            return self.v_th
+        if name == "gds":
+            return self.k * self.width / L * max(VGS - abs(self.v_th), 0.0)
+        raise KeyError(name)
+
+
+def square_law_tables(k_n=300e-6, k_p=75e-6, v_thn=0.5, v_thp=-0.55):
+    tables = {sizing.NMOS: SquareLaw(k_n, v_thn), sizing.PMOS: SquareLaw(k_p, v_thp)}
+    return lambda model, corner: tables[model]
+
+
+def design(**changes):
+    data = sizing.read_design(DESIGN)
+    data["tgate"].update(changes)
+    return data
+
+
+VOLTAGES = [0.25 + 0.025 * k for k in range(41)]
+TT = Corner("tt", "tt", 1.5, 27)
+
+
+# ---------------------------------------------------------------------------
+# Equation 10 and 11 from tables
+# ---------------------------------------------------------------------------
+
+def test_mobility_ratio_from_square_law():
+    mu_n, mu_p = sizing.mobility_ratio(square_law_tables(), "tt", 0.35, 0.3)
+    assert mu_n == pytest.approx(300e-6)
+    assert mu_p == pytest.approx(75e-6)
+
+
+def test_ron_curve_against_hand_calculation():
+    # W_N = 10 um, W_P = 40 um, L = 0.35 um, VDD = 1.5 V
+    # 0.25 V: NMOS alone, 300e-6 x 28.571 x 0.75 = 6.4286 mS, 155.56 ohm
+    # 0.75 V: 300e-6 x 28.571 x 0.25 + 75e-6 x 114.29 x 0.2 = 2.1429 + 1.7143 mS, 259.26 ohm
+    curve = sizing.ron_curve(square_law_tables(), "tt", 1.5, 10.0, 40.0, 0.35, [0.25, 0.75])
+    assert curve[0] == pytest.approx(155.556, rel=1e-4)
+    assert curve[1] == pytest.approx(259.259, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Gate sizing
+# ---------------------------------------------------------------------------
+
+def test_size_gate_against_hand_calculation():
+    # With W_P = 4 W_N the conductance is flat at (W_N/L) 300e-6 x 0.45 V from
+    # 0.55 V to 1.0 V. For 300 ohm: W_N/L = 24.69, W_N = 8.642 um, two fingers
+    # of 4.35 um give 8.7 um; W_P = 34.8 um, seven fingers of 5.0 um give 35 um.
+    widths = sizing.size_gate(square_law_tables(), design(margin=1.0), TT, 4.0, 300.0, VOLTAGES)
+    assert widths == {"w_n": 8.7, "nf_n": 2, "w_p": 35.0, "nf_p": 7}
+    worst = max(sizing.ron_curve(square_law_tables(), "tt", 1.5, 8.7, 35.0, 0.35, VOLTAGES))
+    assert worst <= 300.0
+
+
+def test_size_gate_margin_widens_the_gate():
+    plain = sizing.size_gate(square_law_tables(), design(margin=1.0), TT, 4.0, 300.0, VOLTAGES)
+    wider = sizing.size_gate(square_law_tables(), design(margin=1.2), TT, 4.0, 300.0, VOLTAGES)
+    assert wider["w_n"] > plain["w_n"] * 1.15
+
+
+def test_size_gate_off_over_part_of_the_range():
+    # At VDD = 1.0 V the NMOS is off above 0.5 V and the PMOS below 0.55 V.
+    low = Corner("low", "tt", 1.0, 27)
+    with pytest.raises(sizing.SizingFailure, match="off at 0.500 V to 0.550 V"):
+        sizing.size_gate(square_law_tables(), design(), low, 4.0, 300.0, VOLTAGES)
+
+
+def test_size_gate_just_past_the_width_limit():
+    # 300 ohm needs W_P = 35 um with margin 1; a limit of 35 um passes and 34.9 um fails
+    sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.0), TT, 4.0, 300.0, VOLTAGES)
+    with pytest.raises(sizing.SizingFailure, match="width_max_um") as failure:
+        sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=34.9), TT, 4.0, 300.0, VOLTAGES)
+    assert failure.value.best["w_p"] <= 34.9
+    assert failure.value.best["ron_max_ohm"] > 300.0
+
+
+def test_tracking_time_from_equation_14():
+    # t_nol = 0.45 + 0.225 + 0.1 = 0.775 ns; 7.8125 - 0.775 - 2 x 0.225 = 6.5875 ns
+    assert sizing.tracking_time(design()) == pytest.approx(6.5875e-9)
+
+
+# ---------------------------------------------------------------------------
+# Design file
+# ---------------------------------------------------------------------------
+
+def test_design_file_missing_key(tmp_path):
+    text = DESIGN.read_text().replace("settle_db", "settle_dbx")
+    (tmp_path / "d.toml").write_text(text)
+    with pytest.raises(FinsizerError, match=r"d.toml: \[tgate\] settle_db is missing"):
+        sizing.read_design(tmp_path / "d.toml")
+
+
+def test_design_file_garbled_value(tmp_path):
+    text = DESIGN.read_text().replace("margin           = 1.10", 'margin           = "wide"')
+    (tmp_path / "d.toml").write_text(text)
+    with pytest.raises(FinsizerError, match="margin = 'wide'"):
+        sizing.read_design(tmp_path / "d.toml")
+
+
+def test_design_file_missing(tmp_path):
+    with pytest.raises(FinsizerError, match="no such design file"):
+        sizing.read_design(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------------------
+# The sizing result from the tables
+# ---------------------------------------------------------------------------
+
+def test_sizing_result_from_the_tables(built_sizing):
+    data = json.loads(built_sizing.read_text())
+    for cell in ("tgate_in", "tgate_ref"):
+        entry = data["cells"][cell]
+        for device in entry["devices"].values():
+            assert device["l"] in (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
+        target = entry["target"]
+        curve = entry["predicted"][target["corner"]]
+        assert set(entry["predicted"]) == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+        assert curve["v"][0] == 0.25 and curve["v"][-1] == 1.25
+    inputs = data["inputs"]["mobility"]
+    assert inputs["ratio"] == pytest.approx(inputs["mu_n_cox"] / inputs["mu_p_cox"])
+    entry = data["cells"]["tgate_in"]
+    worst = max(entry["predicted"]["ss_cold"]["ron_ohm"])
+    assert worst * entry["target"]["margin"] <= entry["target"]["ron_max_ohm"] * 1.001
+    assert entry["values"]["w_p"] / entry["values"]["w_n"] == pytest.approx(inputs["ratio"], rel=0.05)
