@@ -65,8 +65,10 @@ def check(options):
         raise FinsizerError(f"modulator references refp = {options.refp} V and refn = {options.refn} V: refp must be above refn")
     if options.ratio <= 0:
         raise FinsizerError(f"modulator option ratio = {options.ratio} must be above 0")
-    if options.clock <= 0 or options.frequency < 0:
-        raise FinsizerError(f"modulator clock {options.clock} Hz and tone {options.frequency} Hz must not be negative")
+    if options.clock <= 0:
+        raise FinsizerError(f"modulator option clock = {options.clock} Hz must be above 0")
+    if options.frequency < 0:
+        raise FinsizerError(f"modulator option frequency = {options.frequency} Hz must not be negative")
 
 
 # ---------------------------------------------------------------------------
