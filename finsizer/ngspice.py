@@ -10,6 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable, Optional
 
 from finsizer.errors import FinsizerError
 
@@ -45,9 +46,10 @@ def model_lines(process):
 
 @dataclass
 class Run:
-    name:   str
-    folder: Path
-    deck:   str
+    name:    str
+    folder:  Path
+    deck:    str
+    collect: Optional[Callable] = None
 
 
 def ngspice_binary():
@@ -58,7 +60,7 @@ def ngspice_binary():
 
 
 def run(job):
-    """Run one deck in its own folder and return the text of its log."""
+    """Run one deck in its own folder and return its log, or what collect makes of it."""
     folder = Path(job.folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -77,11 +79,15 @@ def run(job):
     if found:
         line = log[found.start():].split("\n", 1)[0]
         raise FinsizerError(f"{folder}/deck.sp: ngspice reported '{line.strip()}'; see {log_path}")
+
+    # collect in the worker so that parsing overlaps the other runs
+    if job.collect is not None:
+        return job.collect(folder, log)
     return log
 
 
 def run_all(jobs, workers=None, label="ngspice"):
-    """Run every job over the cores, print progress, and return {name: log}."""
+    """Run every job over the cores, print progress, and return {name: result of run}."""
     workers = workers or os.cpu_count() or 1
     logs, failures = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
