@@ -6,6 +6,8 @@ import json
 import math
 import sys
 import tomllib
+
+import numpy as np
 from pathlib import Path
 
 from finsizer import equations
@@ -71,42 +73,48 @@ def read_design(path):
 # Device terms of equation 10
 # ---------------------------------------------------------------------------
 
-def channel_term(table, length, v_gs, v_sb=0.0):
-    """mu Cox per unit W/L and V_TH of one device at V_DS = 0.
+def channel_terms(table, length, v_gs, v_sb=0.0):
+    """mu Cox and V_TH of one device at V_DS = 0, for an array of V_GS.
 
-    mu Cox is the effective value at this gate drive, from the channel
-    conductance of the table: mu Cox = g_ds L / (W (V_GS - V_TH)). Below
-    threshold the device adds nothing to equation 10 and mu Cox is 0.
+    mu Cox is the effective value at each gate drive, from the terminal
+    conductance of the table: mu Cox = g L / (W (V_GS - V_TH)). The
+    operating-point gds of the kit's model leaves out its source and drain
+    resistance (about 10 % of the on-resistance at full drive), so g is taken
+    from the drain current at the first two V_DS steps instead, extrapolated
+    to V_DS = 0. Below threshold the device adds nothing to equation 10 and
+    mu Cox is 0.
     """
-    point = dict(L=length, VGS=v_gs, VDS=0.0, VSB=v_sb)
-    v_th = abs(table.lookup("vth", **point))
-    if v_gs <= v_th:
-        return 0.0, v_th
-    g_ds = table.lookup("gds", **point)
-    return g_ds * length / (table.width * (v_gs - v_th)), v_th
+    v_gs = np.atleast_1d(np.asarray(v_gs, dtype=float))
+    v_th = np.abs(table.lookup("vth", L=length, VGS=v_gs, VDS=0.0, VSB=v_sb)).reshape(v_gs.shape)
+    step = float(table.axes["VDS"][1] - table.axes["VDS"][0])
+    chord_1 = np.abs(table.lookup("id", L=length, VGS=v_gs, VDS=step, VSB=v_sb)).reshape(v_gs.shape) / step
+    chord_2 = np.abs(table.lookup("id", L=length, VGS=v_gs, VDS=2 * step, VSB=v_sb)).reshape(v_gs.shape) / (2 * step)
+    overdrive = v_gs - v_th
+    on = overdrive > 0
+    mu_cox = np.zeros_like(v_gs)
+    mu_cox[on] = (2 * chord_1[on] - chord_2[on]) * length / (table.W * overdrive[on])
+    return mu_cox, v_th
 
 
 def mobility_ratio(tables, corner, length, overdrive):
-    """mu_n/mu_p from the tables at equal overdrive, V_DS = 0, V_SB = 0."""
+    """mu_n Cox and mu_p Cox from the tables at equal overdrive, V_DS = 0, V_SB = 0."""
     mobility = {}
     for model in (NMOS, PMOS):
         table = tables(model, corner)
         v_th = abs(table.lookup("vth", L=length, VGS=0.8, VDS=0.0, VSB=0.0))
         v_th = abs(table.lookup("vth", L=length, VGS=v_th + overdrive, VDS=0.0, VSB=0.0))
-        mobility[model], _ = channel_term(table, length, v_th + overdrive)
+        mobility[model] = float(channel_terms(table, length, v_th + overdrive)[0][0])
     return mobility[NMOS], mobility[PMOS]
 
 
 def ron_curve(tables, corner, vdd, w_n, w_p, length, voltages):
     """Equation 10 over the signal range for a bulk-switched gate (V_SB = 0)."""
-    table_n, table_p = tables(NMOS, corner), tables(PMOS, corner)
-    curve = []
-    for v in voltages:
-        mu_n_cox, v_thn = channel_term(table_n, length, vdd - v)
-        mu_p_cox, v_thp = channel_term(table_p, length, v)
-        curve.append(equations.r_on_cmos(mu_n_cox, w_n / length, vdd - v, v_thn,
-                                         mu_p_cox, w_p / length, v, v_thp))
-    return curve
+    voltages = np.asarray(voltages, dtype=float)
+    mu_n_cox, v_thn = channel_terms(tables(NMOS, corner), length, vdd - voltages)
+    mu_p_cox, v_thp = channel_terms(tables(PMOS, corner), length, voltages)
+    return [equations.r_on_cmos(mu_n_cox[k], w_n / length, vdd - v, v_thn[k],
+                                mu_p_cox[k], w_p / length, v, v_thp[k])
+            for k, v in enumerate(voltages)]
 
 
 # ---------------------------------------------------------------------------
@@ -239,7 +247,7 @@ def main(arguments):
 
     def tables(model, corner):
         if (model, corner) not in cache:
-            cache[model, corner] = load_table(arguments.tables, model, corner)
+            cache[model, corner] = load_table(arguments.tables, f"sky130_fd_pr__{model}", corner)
         return cache[model, corner]
 
     try:

@@ -6,6 +6,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from finsizer import sizing
@@ -16,18 +17,22 @@ DESIGN = Path("designs/first_integrator.toml")
 
 
 class SquareLaw:
-    """A table stand-in: g_ds = k (W/L) (V_GS - V_TH) at V_DS = 0."""
+    """A table stand-in: I_D = k (W/L) ((V_GS - V_TH) V_DS - V_DS^2 / 2) in triode."""
 
-    width = 5.0
+    W = 5.0
+    axes = {"VDS": [0.0, 0.025, 0.05]}
 
     def __init__(self, k, v_th):
         self.k, self.v_th = k, v_th
 
     def lookup(self, name, L, VGS, VDS, VSB):
+        VGS = np.asarray(VGS, dtype=float)
         if name == "vth":
-            return self.v_th
-        if name == "gds":
-            return self.k * self.width / L * max(VGS - abs(self.v_th), 0.0)
+            return np.full_like(VGS, self.v_th)
+        if name == "id":
+            overdrive = np.maximum(VGS - abs(self.v_th), 0.0)
+            drain = np.minimum(VDS, overdrive)
+            return self.k * self.W / L * (overdrive * drain - drain ** 2 / 2)
         raise KeyError(name)
 
 
@@ -70,12 +75,16 @@ def test_ron_curve_against_hand_calculation():
 # ---------------------------------------------------------------------------
 
 def test_size_gate_against_hand_calculation():
-    # With W_P = 4 W_N the conductance is flat at (W_N/L) 300e-6 x 0.45 V from
-    # 0.55 V to 1.0 V. For 300 ohm: W_N/L = 24.69, W_N = 8.642 um, two fingers
-    # of 4.35 um give 8.7 um; W_P = 34.8 um, seven fingers of 5.0 um give 35 um.
+    # With W_P = 4 W_N the conductance is (W_N/L) 300e-6 x 0.45 V from 0.6 V to
+    # 0.95 V. At 0.575 V the PMOS has 25 mV of overdrive, below the second
+    # V_DS step of 50 mV, and the extrapolated chord gives it
+    # 2 x 0.0125 - 0.00625 = 0.01875 V in place of 0.025 V, so the least
+    # conductance is (W_N/L) 300e-6 x (0.425 + 0.01875) V (also at 0.975 V).
+    # For 300 ohm: W_N/L = 25.04, W_N = 8.764 um, two fingers of 4.4 um give
+    # 8.8 um; W_P = 35.06 um, eight fingers of 4.4 um give 35.2 um.
     widths = sizing.size_gate(square_law_tables(), design(margin=1.0), TT, 4.0, 300.0, VOLTAGES)
-    assert widths == {"w_n": 8.7, "nf_n": 2, "w_p": 35.0, "nf_p": 7}
-    worst = max(sizing.ron_curve(square_law_tables(), "tt", 1.5, 8.7, 35.0, 0.35, VOLTAGES))
+    assert widths == {"w_n": 8.8, "nf_n": 2, "w_p": 35.2, "nf_p": 8}
+    worst = max(sizing.ron_curve(square_law_tables(), "tt", 1.5, 8.8, 35.2, 0.35, VOLTAGES))
     assert worst <= 300.0
 
 
@@ -93,11 +102,11 @@ def test_size_gate_off_over_part_of_the_range():
 
 
 def test_size_gate_just_past_the_width_limit():
-    # 300 ohm needs W_P = 35 um with margin 1; a limit of 35 um passes and 34.9 um fails
-    sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.0), TT, 4.0, 300.0, VOLTAGES)
+    # 300 ohm needs W_P = 35.2 um with margin 1; a limit of 35.2 um passes and 35.15 um fails
+    sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.2), TT, 4.0, 300.0, VOLTAGES)
     with pytest.raises(sizing.SizingFailure, match="width_max_um") as failure:
-        sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=34.9), TT, 4.0, 300.0, VOLTAGES)
-    assert failure.value.best["w_p"] <= 34.9
+        sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.15), TT, 4.0, 300.0, VOLTAGES)
+    assert failure.value.best["w_p"] <= 35.15
     assert failure.value.best["ron_max_ohm"] > 300.0
 
 
