@@ -128,7 +128,7 @@ class Table:
                                 f"{low:g} to {high:g} {unit}")
         return np.clip(rounded, low, high)
 
-    def lookup(self, name, L, VGS, VDS, VSB=0.0, method="pchip"):
+    def lookup(self, name, L, VGS, VDS, VSB=0.0, method="linear"):
         """Interpolation of a quantity or ratio; arrays broadcast."""
         interpolator = self.interpolator(name, method)
         given   = {"L": L, "VGS": VGS, "VDS": VDS, "VSB": VSB}

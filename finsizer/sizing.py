@@ -15,6 +15,7 @@ from finsizer.corners import read_corners
 from finsizer.errors import FinsizerError
 
 NMOS = "nfet_01v8_lvt"
+METHOD = "pchip"          # linear lookup puts gds up to 1.8 % off between grid points
 PMOS = "pfet_01v8_lvt"
 
 # device name, value suffix, model, D, G, S, B, where it sits
@@ -85,10 +86,10 @@ def channel_terms(table, length, v_gs, v_sb=0.0):
     mu Cox is 0.
     """
     v_gs = np.atleast_1d(np.asarray(v_gs, dtype=float))
-    v_th = np.abs(table.lookup("vth", L=length, VGS=v_gs, VDS=0.0, VSB=v_sb)).reshape(v_gs.shape)
+    v_th = np.abs(table.lookup("vth", L=length, VGS=v_gs, VDS=0.0, VSB=v_sb, method=METHOD)).reshape(v_gs.shape)
     step = float(table.axes["VDS"][1] - table.axes["VDS"][0])
-    chord_1 = np.abs(table.lookup("id", L=length, VGS=v_gs, VDS=step, VSB=v_sb)).reshape(v_gs.shape) / step
-    chord_2 = np.abs(table.lookup("id", L=length, VGS=v_gs, VDS=2 * step, VSB=v_sb)).reshape(v_gs.shape) / (2 * step)
+    chord_1 = np.abs(table.lookup("id", L=length, VGS=v_gs, VDS=step, VSB=v_sb, method=METHOD)).reshape(v_gs.shape) / step
+    chord_2 = np.abs(table.lookup("id", L=length, VGS=v_gs, VDS=2 * step, VSB=v_sb, method=METHOD)).reshape(v_gs.shape) / (2 * step)
     overdrive = v_gs - v_th
     on = overdrive > 0
     mu_cox = np.zeros_like(v_gs)
@@ -101,8 +102,8 @@ def mobility_ratio(tables, corner, length, overdrive):
     mobility = {}
     for model in (NMOS, PMOS):
         table = tables(model, corner)
-        v_th = abs(table.lookup("vth", L=length, VGS=0.8, VDS=0.0, VSB=0.0))
-        v_th = abs(table.lookup("vth", L=length, VGS=v_th + overdrive, VDS=0.0, VSB=0.0))
+        v_th = abs(table.lookup("vth", L=length, VGS=0.8, VDS=0.0, VSB=0.0, method=METHOD))
+        v_th = abs(table.lookup("vth", L=length, VGS=v_th + overdrive, VDS=0.0, VSB=0.0, method=METHOD))
         mobility[model] = float(channel_terms(table, length, v_th + overdrive)[0][0])
     return mobility[NMOS], mobility[PMOS]
 

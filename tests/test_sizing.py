@@ -25,7 +25,7 @@ class SquareLaw:
     def __init__(self, k, v_th):
         self.k, self.v_th = k, v_th
 
-    def lookup(self, name, L, VGS, VDS, VSB):
+    def lookup(self, name, L, VGS, VDS, VSB, method):
         VGS = np.asarray(VGS, dtype=float)
         if name == "vth":
             return np.full_like(VGS, self.v_th)
