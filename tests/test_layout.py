@@ -56,7 +56,7 @@ def port_labels(path, cell):
     return drawing, top, found
 
 
-def instance_box(drawing, top, name):
+def instance_box(top, name):
     boxes = [inst.bbox() for inst in top.each_inst() if inst.cell.name == name]
     assert boxes, f"no instance of {name}"
     return boxes[0]
@@ -79,15 +79,15 @@ def test_both_cells_are_written_with_every_port_on_metal(tmp_path, small):
     assert command(["layout", "--sizing", str(written(tmp_path, data)), "--out", str(out)]) == 0
 
     for cell in layout.CELLS:
-        drawing, top, labels = port_labels(out / f"{cell}.gds", cell)
+        _, top, labels = port_labels(out / f"{cell}.gds", cell)
         assert set(labels) == set(layout.PORTS)
         assert labels["a"][2] == "met2" and labels["b"][2] == "met2"
         assert labels["en"][2] == "met3" and labels["enb"][2] == "met3"
 
         # the gate trunks pass right of the small devices, whichever sets their place
         devices = layout.cell_devices(Path("sizing.json"), data, cell)
-        mnb = instance_box(drawing, top, devices["MNB"].cell(devices["MNB"].fingers))
-        mpb = instance_box(drawing, top, devices["MPB"].cell(devices["MPB"].fingers))
+        mnb = instance_box(top, devices["MNB"].cell(devices["MNB"].fingers))
+        mpb = instance_box(top, devices["MPB"].cell(devices["MPB"].fingers))
         assert labels["en"][0] - layout.GATE_TRUNK // 2 > mnb.right
         assert labels["enb"][0] - layout.GATE_TRUNK // 2 > mpb.right
     assert (tmp_path / "devices").is_dir()
