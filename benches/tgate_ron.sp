@@ -23,6 +23,14 @@ Xref a_ref b_ref en enb vdd vss tgate_ref
 dc Vsig 0.25 1.25 0.025
 let ron_in  = 1m / abs(i(Vbin))
 let ron_ref = 1m / abs(i(Vbref))
+
+* the input gate over the whole range, the reference gate at refn and refp
+let ron_in_max_ohm = vecmax(ron_in)
+let ron_ref_ends_ohm = max(ron_ref[0], ron_ref[length(ron_ref) - 1])
+echo "ron_in_max_ohm = $&ron_in_max_ohm"
+echo "ron_ref_ends_ohm = $&ron_ref_ends_ohm"
+
+* the curves, one figure for each point
 let k = 0
 while k < length(ron_in)
   let mv = floor(1000 * v(sig)[k] + 0.5)

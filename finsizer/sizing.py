@@ -47,7 +47,7 @@ def read_design(path):
         "clock":      ("frequency_mhz", "delay_ns", "edge_ns", "gap_ns"),
         "levels":     ("vcm", "refp", "refn", "signal_lo", "signal_hi", "step_v"),
         "capacitors": ("cs_pf", "ci_pf", "unit_pf"),
-        "tgate":      ("sizing_corner", "settle_db", "top_switch_ohm", "ref_ohm_max", "mobility_corner",
+        "tgate":      ("settle_db", "top_switch_ohm", "ref_ohm_max", "mobility_corner",
                        "mobility_vov", "length_um", "finger_max_um", "width_step_um", "width_max_um", "margin"),
     }
     for table, keys in required.items():
@@ -55,7 +55,7 @@ def read_design(path):
             value = design.get(table, {}).get(key)
             if value is None:
                 raise FinsizerError(f"{path}: [{table}] {key} is missing")
-            if key not in ("sizing_corner", "mobility_corner") and (isinstance(value, bool) or not isinstance(value, (int, float))
+            if key != "mobility_corner" and (isinstance(value, bool) or not isinstance(value, (int, float))
                                                                    or not math.isfinite(value) or value < 0):
                 raise FinsizerError(f"{path}: [{table}] {key} = {value!r} is not a positive number")
     for key in ("delay_ns", "edge_ns"):
@@ -139,17 +139,23 @@ def tracking_time(design):
     return equations.settle_time(period, t_nol, slow["edge_ns"] * 1e-9, slow["edge_ns"] * 1e-9)
 
 
-def size_gate(tables, design, corner, ratio, target, voltages):
-    """Widths that hold the highest on-resistance at corner to target / margin."""
+def size_gate(tables, design, corners, ratio, target, voltages):
+    """Widths that hold the highest on-resistance over all corners to target / margin.
+
+    Returns the widths and the corner of the highest on-resistance.
+    """
     gate = design["tgate"]
     length = gate["length_um"]
     probe = 10.0
-    curve = ron_curve(tables, corner.name, corner.vdd, probe, ratio * probe, length, voltages)
-    worst = max(curve)
-    if math.isinf(worst):
-        off = [v for v, r in zip(voltages, curve) if math.isinf(r)]
-        raise SizingFailure(f"the gate is off at {off[0]:.3f} V to {off[-1]:.3f} V at {corner.name}, "
-                            f"so no width meets {target:.1f} ohm", best=None)
+    worst, worst_corner = 0.0, None
+    for corner in corners:
+        curve = ron_curve(tables, corner.name, corner.vdd, probe, ratio * probe, length, voltages)
+        if any(math.isinf(r) for r in curve):
+            off = [v for v, r in zip(voltages, curve) if math.isinf(r)]
+            raise SizingFailure(f"the gate is off at {off[0]:.3f} V to {off[-1]:.3f} V at {corner.name}, "
+                                f"so no width meets {target:.1f} ohm", best=None)
+        if max(curve) > worst:
+            worst, worst_corner = max(curve), corner
 
     w_n = probe * worst * gate["margin"] / target
     nf_n, w_n = fingers(w_n, gate["finger_max_um"], gate["width_step_um"])
@@ -159,11 +165,11 @@ def size_gate(tables, design, corner, ratio, target, voltages):
         scale = gate["width_max_um"] / max(w_n, w_p)
         nf_n, w_n = fingers(w_n * scale, gate["finger_max_um"], gate["width_step_um"], up=False)
         nf_p, w_p = fingers(w_p * scale, gate["finger_max_um"], gate["width_step_um"], up=False)
-        best = {"w_n": w_n, "nf_n": nf_n, "w_p": w_p, "nf_p": nf_p,
-                "ron_max_ohm": max(ron_curve(tables, corner.name, corner.vdd, w_n, w_p, length, voltages))}
-        raise SizingFailure(f"meeting {target:.1f} ohm at {corner.name} needs more than "
+        curve = ron_curve(tables, worst_corner.name, worst_corner.vdd, w_n, w_p, length, voltages)
+        best = {"w_n": w_n, "nf_n": nf_n, "w_p": w_p, "nf_p": nf_p, "ron_max_ohm": max(curve)}
+        raise SizingFailure(f"meeting {target:.1f} ohm at {worst_corner.name} needs more than "
                             f"width_max_um = {gate['width_max_um']} um", best=best)
-    return best
+    return best, worst_corner.name
 
 
 class SizingFailure(FinsizerError):
@@ -193,10 +199,8 @@ def signal_points(levels):
 def size_design(design, tables, corners):
     gate, levels = design["tgate"], design["levels"]
     by_name = {corner.name: corner for corner in corners}
-    for key in ("sizing_corner", "mobility_corner"):
-        if gate[key] not in by_name:
-            raise FinsizerError(f"[tgate] {key} = {gate[key]!r} is not a corner of the specification")
-    sizing_corner = by_name[gate["sizing_corner"]]
+    if gate["mobility_corner"] not in by_name:
+        raise FinsizerError(f"[tgate] mobility_corner = {gate['mobility_corner']!r} is not a corner of the specification")
     length = gate["length_um"]
 
     # equation 11
@@ -210,8 +214,8 @@ def size_design(design, tables, corners):
     target_ref = gate["ref_ohm_max"]
 
     voltages = signal_points(levels)
-    widths_in = size_gate(tables, design, sizing_corner, ratio, target_in, voltages)
-    widths_ref = size_gate(tables, design, sizing_corner, ratio, target_ref, [levels["refn"], levels["refp"]])
+    widths_in, worst_in = size_gate(tables, design, corners, ratio, target_in, voltages)
+    widths_ref, worst_ref = size_gate(tables, design, corners, ratio, target_ref, [levels["refn"], levels["refp"]])
 
     result = {
         "design": design.get("name", "first_integrator"),
@@ -224,9 +228,14 @@ def size_design(design, tables, corners):
         },
         "cells": {},
     }
-    for cell, widths, target in (("tgate_in", widths_in, target_in), ("tgate_ref", widths_ref, target_ref)):
+    ends = [levels["refn"], levels["refp"]]
+    for cell, widths, target, worst, points in (("tgate_in", widths_in, target_in, worst_in, voltages),
+                                                ("tgate_ref", widths_ref, target_ref, worst_ref, ends)):
         entry = tgate_cell(widths, design)
-        entry["target"] = {"corner": sizing_corner.name, "ron_max_ohm": target, "margin": gate["margin"]}
+        corner = by_name[worst]
+        highest = max(ron_curve(tables, worst, corner.vdd, widths["w_n"], widths["w_p"], length, points))
+        entry["target"] = {"corner": worst, "volts": points, "ron_max_ohm": target, "margin": gate["margin"],
+                           "predicted_ohm": highest}
         entry["predicted"] = {}
         for corner in corners:
             curve = ron_curve(tables, corner.name, corner.vdd, widths["w_n"], widths["w_p"], length, voltages)
@@ -260,9 +269,8 @@ def main(arguments):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
     for cell, entry in result["cells"].items():
-        worst = max(r for r in entry["predicted"][entry["target"]["corner"]]["ron_ohm"] if r is not None)
-        print(f"finsizer size: {cell} N {entry['values']['w_n']}/{entry['values']['l_n']} nf {entry['values']['nf_n']}, "
-              f"P {entry['values']['w_p']}/{entry['values']['l_p']} nf {entry['values']['nf_p']}, "
-              f"target {entry['target']['ron_max_ohm']:.1f} ohm, highest {worst:.1f} ohm over the signal range "
-              f"at {entry['target']['corner']}")
+        values, target = entry["values"], entry["target"]
+        print(f"finsizer size: {cell} N {values['w_n']}/{values['l_n']} nf {values['nf_n']}, "
+              f"P {values['w_p']}/{values['l_p']} nf {values['nf_p']}, highest {target['predicted_ohm']:.1f} ohm "
+              f"at {target['corner']} against {target['ron_max_ohm']:.1f} ohm over {len(target['volts'])} points")
     print(f"finsizer size: {out}")

@@ -82,15 +82,25 @@ def test_size_gate_against_hand_calculation():
     # conductance is (W_N/L) 300e-6 x (0.425 + 0.01875) V (also at 0.975 V).
     # For 300 ohm: W_N/L = 25.04, W_N = 8.764 um, two fingers of 4.4 um give
     # 8.8 um; W_P = 35.06 um, eight fingers of 4.4 um give 35.2 um.
-    widths = sizing.size_gate(square_law_tables(), design(margin=1.0), TT, 4.0, 300.0, VOLTAGES)
+    widths = sizing.size_gate(square_law_tables(), design(margin=1.0), [TT], 4.0, 300.0, VOLTAGES)[0]
     assert widths == {"w_n": 8.8, "nf_n": 2, "w_p": 35.2, "nf_p": 8}
     worst = max(sizing.ron_curve(square_law_tables(), "tt", 1.5, 8.8, 35.2, 0.35, VOLTAGES))
     assert worst <= 300.0
 
 
+def test_size_gate_takes_the_worst_corner_in_either_order():
+    # At 1.4 V the flat conductance is (W_N/L) 300e-6 x 0.35 V, lower than at 1.5 V
+    low = Corner("low", "tt", 1.4, 27)
+    alone = sizing.size_gate(square_law_tables(), design(margin=1.0), [low], 4.0, 300.0, VOLTAGES)
+    first = sizing.size_gate(square_law_tables(), design(margin=1.0), [low, TT], 4.0, 300.0, VOLTAGES)
+    second = sizing.size_gate(square_law_tables(), design(margin=1.0), [TT, low], 4.0, 300.0, VOLTAGES)
+    assert first == second == alone
+    assert alone[1] == "low"
+
+
 def test_size_gate_margin_widens_the_gate():
-    plain = sizing.size_gate(square_law_tables(), design(margin=1.0), TT, 4.0, 300.0, VOLTAGES)
-    wider = sizing.size_gate(square_law_tables(), design(margin=1.2), TT, 4.0, 300.0, VOLTAGES)
+    plain = sizing.size_gate(square_law_tables(), design(margin=1.0), [TT], 4.0, 300.0, VOLTAGES)[0]
+    wider = sizing.size_gate(square_law_tables(), design(margin=1.2), [TT], 4.0, 300.0, VOLTAGES)[0]
     assert wider["w_n"] > plain["w_n"] * 1.15
 
 
@@ -98,14 +108,14 @@ def test_size_gate_off_over_part_of_the_range():
     # At VDD = 1.0 V the NMOS is off above 0.5 V and the PMOS below 0.55 V.
     low = Corner("low", "tt", 1.0, 27)
     with pytest.raises(sizing.SizingFailure, match="off at 0.500 V to 0.550 V"):
-        sizing.size_gate(square_law_tables(), design(), low, 4.0, 300.0, VOLTAGES)
+        sizing.size_gate(square_law_tables(), design(), [TT, low], 4.0, 300.0, VOLTAGES)
 
 
 def test_size_gate_just_past_the_width_limit():
     # 300 ohm needs W_P = 35.2 um with margin 1; a limit of 35.2 um passes and 35.15 um fails
-    sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.2), TT, 4.0, 300.0, VOLTAGES)
+    sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.2), [TT], 4.0, 300.0, VOLTAGES)
     with pytest.raises(sizing.SizingFailure, match="width_max_um") as failure:
-        sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.15), TT, 4.0, 300.0, VOLTAGES)
+        sizing.size_gate(square_law_tables(), design(margin=1.0, width_max_um=35.15), [TT], 4.0, 300.0, VOLTAGES)
     assert failure.value.best["w_p"] <= 35.15
     assert failure.value.best["ron_max_ohm"] > 300.0
 
