@@ -10,7 +10,7 @@ SIZING   := build/sizing/first_integrator.json
 CONFIG   := signoff/first_integrator.toml
 CELLS    := tgate_in tgate_ref
 
-.PHONY: all install tables sizing netlists layouts compare test signoff clean
+.PHONY: all install tables sizing netlists layouts compare doc test signoff clean
 
 all: layouts
 
@@ -61,6 +61,11 @@ compare: build/compare/ron.json
 
 build/compare/ron.json: build/gds/.done benches/tgate_ron.sp finsizer/compare.py
 	$(FINSIZER) compare --extracted
+
+# plots of the datasheets, committed under doc/
+doc: compare
+	$(PYTHON) -c "from finsizer.lookup import plot_gmid; plot_gmid('build/tables', 'doc/gmid_tt.png')"
+	cp build/compare/ron.png doc/tgate_ron.png
 
 test: all compare
 	$(PYTHON) -m pytest -q
