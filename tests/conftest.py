@@ -6,7 +6,18 @@ from pathlib import Path
 
 import pytest
 
-SIZING = Path("build/sizing/first_integrator.json")
+from finsizer import tables
+
+ROOT   = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "build/sizing/first_integrator.json"
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The device tables, swept only where they are missing or stale."""
+    folder = ROOT / "build/tables"
+    tables.ensure(ROOT / "signoff/first_integrator.limits.toml", folder)
+    return folder
 
 
 @pytest.fixture(scope="session")

@@ -13,18 +13,10 @@ from finsizer.errors import FinsizerError
 from finsizer.lookup import Table, load_table, plot_gmid, scale_to_width
 
 ROOT   = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff/first_integrator.limits.toml"
-BUILT  = ROOT / "build/tables"
 CASES  = ROOT / "tests/cases/tables"
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
-
-
-@pytest.fixture(scope="session")
-def built():
-    tables.ensure(LIMITS, BUILT)
-    return BUILT
 
 
 # ---------------------------------------------------------------------------

@@ -17,7 +17,6 @@ from finsizer.lookup import load_table
 
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/first_integrator.limits.toml"
-BUILT  = ROOT / "build/tables"
 CASES  = ROOT / "tests/cases/tables"
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -25,12 +24,6 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 # Off every grid axis but L, at the tt corner
 BIAS = {"L": 0.5, "VGS": 0.8125, "VDS": 0.4125, "VSB": 0.3}
-
-
-@pytest.fixture(scope="session")
-def built():
-    tables.ensure(LIMITS, BUILT)
-    return BUILT
 
 
 # ---------------------------------------------------------------------------
