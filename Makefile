@@ -68,7 +68,7 @@ doc: compare
 	cp build/compare/ron.png doc/tgate_ron.png
 
 test: all compare
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 signoff: all
 	signoff run $(CONFIG)
