@@ -2,11 +2,10 @@
 # corners.py   Corners of the specification
 # ---------------------------------------------------------------------------
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from finsizer.errors import FinsizerError
+from finsizer.errors import FinsizerError, read_toml
 
 LIMITS = Path("signoff/first_integrator.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -23,12 +22,7 @@ class Corner:
 def read_corners(path=LIMITS):
     """The [[corner]] tables of a limits file, in their order."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise FinsizerError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FinsizerError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "no such limits file")
 
     corners = []
     for entry in data.get("corner", []):

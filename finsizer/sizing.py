@@ -5,14 +5,13 @@
 import json
 import math
 import sys
-import tomllib
+from pathlib import Path
 
 import numpy as np
-from pathlib import Path
 
 from finsizer import equations
 from finsizer.corners import read_corners
-from finsizer.errors import FinsizerError
+from finsizer.errors import FinsizerError, read_toml
 
 NMOS = "nfet_01v8_lvt"
 METHOD = "pchip"          # linear lookup puts gds up to 1.8 % off between grid points
@@ -36,12 +35,7 @@ TGATE_PORTS = ["a", "b", "en", "enb", "vdd", "vss"]
 
 def read_design(path):
     path = Path(path)
-    try:
-        design = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise FinsizerError(f"{path}: no such design file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FinsizerError(f"{path}: not valid TOML ({error})") from None
+    design = read_toml(path, "no such design file")
 
     required = {
         "clock":      ("frequency_mhz", "delay_ns", "edge_ns", "gap_ns"),

@@ -2,21 +2,15 @@
 # sizing_file.py   Reading the sizing result
 # ---------------------------------------------------------------------------
 
-import json
 from pathlib import Path
 
-from finsizer.errors import FinsizerError
+from finsizer.errors import FinsizerError, read_json
 
 
 def read_sizing(path):
     """The sizing result, with its cells checked for values and devices."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FinsizerError(f"{path}: no sizing result (run finsizer size first)") from None
-    except json.JSONDecodeError as error:
-        raise FinsizerError(f"{path}: not valid JSON ({error})") from None
+    data = read_json(path, "no sizing result (run finsizer size first)")
     cells = data.get("cells") if isinstance(data, dict) else None
     if not isinstance(cells, dict) or not cells:
         raise FinsizerError(f"{path}: no cells in the sizing result")

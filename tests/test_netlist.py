@@ -2,9 +2,7 @@
 # test_netlist.py   Netlists of the schematics with the sizes filled in
 # ---------------------------------------------------------------------------
 
-import json
 import re
-import shutil
 from pathlib import Path
 
 import pytest
