@@ -175,10 +175,11 @@ build/compare/ron.md) on 22 December 2026.
 
 Every one of the 328 points (two cells, four corners, 41 levels) lies within
 the 15 % band of the plan between prediction and schematic. The largest
-difference is -10.3 % (tgate_ref, ff_cold). The schematic reads 3 % to 10 %
-above both the prediction and the extracted netlist, because the kit's
-symbol gives each device source and drain squares (nrd = nrs = 0.29/W), which
-the table sweeps and the extraction do not carry. A single check of one NMOS
+difference is -10.3 % (tgate_ref, ff_cold). The extracted netlist lies within
+8.2 % of the prediction at every point. The schematic reads up to 10.8 %
+above the extracted netlist where one device carries the current, because the
+kit's symbol gives each device source and drain squares (nrd = nrs = 0.29/W),
+which the table sweeps and the extraction do not carry. A single check of one NMOS
 (13.8/0.35 um, three fingers, ff_cold, 0.25 V) in ngspice gave 104.6 ohm with
 those squares and 94.6 ohm without.
 
