@@ -13,9 +13,9 @@ from finsizer import equations
 from finsizer.corners import read_corners
 from finsizer.errors import FinsizerError, read_toml
 
-NMOS = "nfet_01v8_lvt"
+NMOS   = "nfet_01v8_lvt"
+PMOS   = "pfet_01v8_lvt"
 METHOD = "pchip"          # linear lookup puts gds up to 1.8 % off between grid points
-PMOS = "pfet_01v8_lvt"
 
 # device name, value suffix, model, D, G, S, B, where it sits
 TGATE_DEVICES = (
@@ -208,8 +208,9 @@ def size_design(design, tables, corners):
     target_ref = gate["ref_ohm_max"]
 
     voltages = signal_points(levels)
+    ends = [levels["refn"], levels["refp"]]
     widths_in, worst_in = size_gate(tables, design, corners, ratio, target_in, voltages)
-    widths_ref, worst_ref = size_gate(tables, design, corners, ratio, target_ref, [levels["refn"], levels["refp"]])
+    widths_ref, worst_ref = size_gate(tables, design, corners, ratio, target_ref, ends)
 
     result = {
         "design": design.get("name", "first_integrator"),
@@ -222,7 +223,6 @@ def size_design(design, tables, corners):
         },
         "cells": {},
     }
-    ends = [levels["refn"], levels["refp"]]
     for cell, widths, target, worst, points in (("tgate_in", widths_in, target_in, worst_in, voltages),
                                                 ("tgate_ref", widths_ref, target_ref, worst_ref, ends)):
         entry = tgate_cell(widths, design)
