@@ -4,7 +4,7 @@
 
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-FINSIZER := $(VENV)/bin/finsizer
+FINSIZER := $(PYTHON) -m finsizer.cli
 DESIGN   := designs/first_integrator.toml
 SIZING   := build/sizing/first_integrator.json
 CONFIG   := signoff/first_integrator.toml
@@ -38,7 +38,7 @@ build/tables/.done: $(VENV)/.installed finsizer/tables.py finsizer/ngspice.py si
 
 sizing: $(SIZING)
 
-$(SIZING): build/tables/.done $(DESIGN) finsizer/sizing.py finsizer/equations.py finsizer/lookup.py
+$(SIZING): build/tables/.done $(DESIGN) $(wildcard finsizer/sizing/*.py) finsizer/equations.py finsizer/lookup.py finsizer/tracking.py
 	$(FINSIZER) size $(DESIGN)
 
 netlists: build/spice/.done

@@ -26,6 +26,7 @@ def parser():
     size.add_argument("design", nargs="?", default=DESIGN)
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--out", default=SIZING)
+    size.add_argument("--strict", action="store_true", help="fail when a sizing target is missed")
 
     # netlist
     netlist = commands.add_parser("netlist", help="netlist the schematics with the sizes filled in")

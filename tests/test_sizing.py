@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from finsizer import sizing
+from finsizer.sizing import sampling_branch
 from finsizer.corners import Corner
 from finsizer.errors import FinsizerError
 
@@ -167,3 +168,61 @@ def test_sizing_result_from_the_tables(built_sizing):
     worst = max(entry["predicted"]["ss_cold"]["ron_ohm"])
     assert worst * entry["target"]["margin"] <= entry["target"]["ron_max_ohm"] * 1.001
     assert entry["values"]["w_p"] / entry["values"]["w_n"] == pytest.approx(inputs["ratio"], rel=0.05)
+
+
+# ---------------------------------------------------------------------------
+# Sampling branch
+# ---------------------------------------------------------------------------
+
+COLD = Corner("ss_cold", "ss", 1.5, -40)
+
+
+def branch_setting(**sfdr):
+    data = design(margin=1.0)
+    data["sfdr"].update(sfdr)
+    tables = square_law_tables()
+    timing = sizing.corner_timing(tables, data, [COLD])
+    switch = {"predicted_ohm": {"ss_cold": 50.0}}
+    return data, tables, timing, switch
+
+
+def test_widen_for_sfdr_takes_the_least_width_that_meets_the_target():
+    data, tables, timing, switch = branch_setting(min_db=70.0)
+    start = sizing.gate_widths(data["tgate"], 3.0, 4.0)
+    widths, figure = sampling_branch.widen_for_sfdr(tables, data, [COLD], 4.0, start, switch, timing)
+    assert figure >= 70.0
+    narrower = sizing.gate_widths(data["tgate"], widths["w_n"] - widths["nf_n"] * data["tgate"]["width_step_um"], 4.0)
+    assert narrower["w_n"] < widths["w_n"]
+    assert sampling_branch.predict(tables, data, COLD, narrower, 50.0, timing)["sfdr_db"] < 70.0
+
+
+def test_widen_for_sfdr_keeps_a_gate_that_already_meets_the_target():
+    data, tables, timing, switch = branch_setting(min_db=40.0)
+    start = sizing.gate_widths(data["tgate"], 20.0, 4.0)
+    assert sampling_branch.widen_for_sfdr(tables, data, [COLD], 4.0, start, switch, timing)[0] == start
+
+
+def test_widen_for_sfdr_just_past_the_width_limit():
+    data, tables, timing, switch = branch_setting(min_db=70.0)
+    start = sizing.gate_widths(data["tgate"], 3.0, 4.0)
+    widths = sampling_branch.widen_for_sfdr(tables, data, [COLD], 4.0, start, switch, timing)[0]
+    data["tgate"]["width_max_um"] = widths["w_p"] - 0.01
+    with pytest.raises(sizing.SizingFailure, match="width_max_um") as failure:
+        sampling_branch.widen_for_sfdr(tables, data, [COLD], 4.0, start, switch, timing)
+    assert failure.value.best["sfdr_db"] < 70.0
+
+
+def test_mim_unit_from_the_area_capacitance():
+    # (22.21 + 0.15)^2 x 2 fF = 999.97 fF
+    side, units = sampling_branch.mim_unit(design())
+    assert (side, units) == (22.21, 2)
+
+
+def test_top_switch_against_hand_calculation():
+    # NMOS at VCMI = 0.45 V, V_GS = 1.05 V, V_TH = 0.5 V: 300e-6 (W/0.35) 0.55 V;
+    # the PMOS at V_SG = 0.45 V is off. 60 ohm / 1.1 needs W = 38.89 um, eight
+    # fingers of 4.861 um, rounded up to 4.9 um: 39.2 um.
+    data = design()
+    switch = sampling_branch.size_top_switch(square_law_tables(), data, [TT])
+    assert (switch["w"], switch["nf"]) == (39.2, 8)
+    assert switch["predicted_ohm"]["tt"] <= 60.0 / 1.1 + 0.1
