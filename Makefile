@@ -49,7 +49,7 @@ build/spice/.done: $(SIZING) $(wildcard xschem/*.sch) finsizer/netlist.py
 
 layouts: build/gds/.done
 
-build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout*)
+build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout/*.py finsizer/layout/*.tcl)
 	$(FINSIZER) layout
 	touch $@
 

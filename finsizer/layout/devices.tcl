@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# layout_devices.tcl   Transistors drawn by the kit's generators
+# devices.tcl   Devices drawn by the kit's generators
 # ---------------------------------------------------------------------------
 
 # One device into a cell of its own, written as GDS
@@ -14,6 +14,9 @@ proc finsizer_device {name device settings path} {
     # The check moves a size the kit does not allow (a pfet_01v8_lvt under
     # 0.35 um, say) without a word: report it instead of drawing.
     foreach key {w l nf} {
+        if {![dict exists $settings $key]} {
+            continue
+        }
         set asked [dict get $settings $key]
         set given [dict get $parameters $key]
         if {abs($given - $asked) > 1e-6} {
