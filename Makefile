@@ -59,13 +59,16 @@ build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout/*.py fin
 
 compare: build/compare/ron.json
 
-build/compare/ron.json: build/gds/.done benches/tgate_ron.sp finsizer/compare.py
+build/compare/ron.json: build/gds/.done benches/tgate_ron.sp $(wildcard benches/sampler_*) finsizer/compare.py
 	$(FINSIZER) compare --extracted
 
 # plots of the datasheets, committed under doc/
 doc: compare
 	$(PYTHON) -c "from finsizer.lookup import plot_gmid; plot_gmid('build/tables', 'doc/gmid_tt.png')"
 	cp build/compare/ron.png doc/tgate_ron.png
+	cp build/compare/sfdr_spectra.png doc/sampling_branch_spectra.png
+	$(PYTHON) -c "from finsizer.layout.picture import layout_picture; \
+	    layout_picture('build/gds/sampling_branch.gds', 'doc/sampling_branch_layout.png')"
 
 test: all compare
 	$(PYTHON) -m pytest -q -rx

@@ -2,12 +2,15 @@
 # compare.py   Predicted figures against ngspice
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import json
 import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from finsizer.errors import FinsizerError
 from finsizer.sizing_file import read_sizing
@@ -19,20 +22,36 @@ BAND_PCT  = 15.0
 FIGURE    = re.compile(r"^\s*ron_(in|ref)_(\d+)\s*=\s*(\S+)\s*$", re.M)
 CELLS     = {"in": "tgate_in", "ref": "tgate_ref"}
 
+SFDR_BENCH   = "sampler_sfdr"
+SFDR_HELD    = ("tt", "ss_cold")     # corners held to the band, the others reported
+SFDR_BAND_DB = 5.0
+REF_BENCH    = "sampler_ref"
+JUNCTION_MAX = 1.0                   # uA; the smallest forward current of design-review finding R1 is 4.5 uA
+FIGURE_LINE  = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
 
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
 
-def simulate(schematic):
-    """Run the on-resistance bench at every corner through signoff sim."""
+def signoff_sim(bench, schematic, corners=None):
+    """Run one bench through signoff sim, at the nominal corners; returns the folder of its runs."""
     if shutil.which("signoff") is None:
         raise FinsizerError("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, BENCH] + (["--schematic"] if schematic else [])
+    command = ["signoff", "sim", CONFIG, bench, "--samples", "0"] + (["--schematic"] if schematic else [])
+    if corners:
+        command += ["--corner", ",".join(corners)]
+    print(f"finsizer compare: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         raise FinsizerError(f"{' '.join(command)} failed (exit {result.returncode}): "
                             f"{(result.stdout + result.stderr).strip()[-500:]}")
+    return Path(f"build/signoff/first_integrator.sim.{bench}/spec/{bench}")
+
+
+def simulate(schematic):
+    """Run the on-resistance bench at every corner through signoff sim."""
+    signoff_sim(BENCH, schematic)
     return read_runs(RUNS)
 
 
@@ -106,6 +125,137 @@ def report(rows, band=BAND_PCT):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------------------
+# Sampling branch
+# ---------------------------------------------------------------------------
+
+def read_figures(folder, names, log="command.log"):
+    """{corner: {name: value}} from each corner's log of a command bench; every name must be there."""
+    folder = Path(folder)
+    corners = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not corners:
+        raise FinsizerError(f"{folder}: no corner runs of the bench")
+    found = {}
+    for corner in corners:
+        path = folder / corner / log
+        if not path.is_file():
+            raise FinsizerError(f"{path}: missing")
+        values = {}
+        for name, value in FIGURE_LINE.findall(path.read_text(errors="replace")):
+            if names and not any(name == wanted or (wanted.endswith("*") and name.startswith(wanted[:-1]))
+                                 for wanted in names):
+                continue
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise FinsizerError(f"{path}: {name} = {value!r} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise FinsizerError(f"{path}: {name} = {value!r} is not a finite number")
+        for wanted in names:
+            if not any(name == wanted or (wanted.endswith("*") and name.startswith(wanted[:-1])) for name in values):
+                raise FinsizerError(f"{path}: no figure {wanted}")
+        found[corner] = values
+    return found
+
+
+def sfdr_agreement(sizing, simulated, held=SFDR_HELD, band=SFDR_BAND_DB):
+    """Rows of (corner, predicted, schematic, extracted, error dB, held, within) for the branch's SFDR."""
+    try:
+        predicted = sizing["cells"]["sampling_branch"]["predicted"]
+    except KeyError:
+        raise FinsizerError("the sizing result holds no predicted SFDR of the sampling branch") from None
+    for corner in held:
+        if corner not in simulated:
+            raise FinsizerError(f"no simulated SFDR of the sampling branch at {corner}")
+    rows = []
+    for corner, figures in simulated.items():
+        if corner not in predicted:
+            raise FinsizerError(f"no predicted SFDR of the sampling branch at {corner}")
+        error = predicted[corner]["sfdr_db"] - figures["sfdr_db"]
+        rows.append({"corner": corner, "predicted": predicted[corner]["sfdr_db"], "schematic": figures["sfdr_db"],
+                     "error_db": error, "held": corner in held,
+                     "within": abs(error) <= band if corner in held else None})
+    return rows
+
+
+def junction_rows(simulated, limit=JUNCTION_MAX):
+    """Per corner the largest forward current of any well junction, the highest well voltage, and the currents.
+
+    Fails where a junction conducts limit or more forward: a forward-biased
+    well would carry the charge of the bottom plate away."""
+    rows = []
+    for corner, figures in simulated.items():
+        junctions = {name: value for name, value in figures.items() if name.startswith("junction_")}
+        wells = {name: value for name, value in figures.items() if name.startswith("well_")}
+        if not junctions or not wells:
+            raise FinsizerError(f"{REF_BENCH} at {corner} printed no junction currents or well voltages")
+        worst = max(junctions, key=junctions.get)
+        well = max(wells, key=wells.get)
+        if junctions[worst] >= limit:
+            raise FinsizerError(f"{REF_BENCH} at {corner}: {worst} = {junctions[worst]:.4g} uA forward, "
+                                f"at or above {limit:g} uA")
+        rows.append({"corner": corner, "junction": worst[len("junction_"):-len("_ua")], "junction_ua": junctions[worst],
+                     "well": well[len("well_"):-len("_mv")], "well_mv": wells[well],
+                     "idd_mean_ua": figures["idd_mean_ua"], "idd_peak_ua": figures["idd_peak_ua"],
+                     "charge_error_pct": figures["charge_error_pct"],
+                     "charge_error_diff_pct": figures["charge_error_diff_pct"],
+                     "charge_linearity_pct": figures["charge_linearity_pct"]})
+    return rows
+
+
+def branch_report(sfdr, junctions, band=SFDR_BAND_DB):
+    lines = [f"# Sampling branch: tracking model against sampler_sfdr on the schematic (band {band:g} dB)", "",
+             "| corner | predicted dB | schematic dB | error dB | held | within |", "|---|---|---|---|---|---|"]
+    for row in sfdr:
+        within = "" if row["within"] is None else ("yes" if row["within"] else "NO")
+        lines.append(f"| {row['corner']} | {row['predicted']:.1f} | {row['schematic']:.1f} | {row['error_db']:+.1f} | "
+                     f"{'yes' if row['held'] else 'no'} | {within} |")
+    lines += ["", "# Real references on the schematic (sampler_ref)", "",
+              "| corner | largest forward junction | uA | highest well | mV | idd mean uA | idd peak uA | "
+              "charge error % | differential % | linearity % |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in junctions:
+        lines.append(f"| {row['corner']} | {row['junction']} | {row['junction_ua']:.3g} | {row['well']} | "
+                     f"{row['well_mv']:.0f} | {row['idd_mean_ua']:.2f} | {row['idd_peak_ua']:.0f} | "
+                     f"{row['charge_error_pct']:.2f} | {row['charge_error_diff_pct']:.3f} | "
+                     f"{row['charge_linearity_pct']:.4f} |")
+    return "\n".join(lines) + "\n"
+
+
+def fft_module():
+    path = Path("benches/sampler_fft.py")
+    spec = importlib.util.spec_from_file_location("sampler_fft", path)
+    if spec is None or not path.is_file():
+        raise FinsizerError(f"{path}: the FFT post script is missing")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def plot_spectra(folder, corners, path):
+    """The differential charge's spectrum (d = 1) of each corner's run, in dB against the tone."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fft = fft_module()
+    figure, axes = plt.subplots(1, len(corners), figsize=(5.5 * len(corners), 3.8), squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        charges = fft.read_charges(Path(folder) / corner / "charges.txt")
+        samples = fft.sequence(charges, 1)
+        amplitude = np.abs(np.fft.rfft(samples))[1:]
+        level = 20 * np.log10(np.maximum(amplitude, 1e-300) / amplitude[0])
+        axis.bar(np.arange(1, len(level) + 1), level + 160, bottom=-160, width=0.6)
+        axis.set_ylim(-160, 5)
+        axis.set_title(f"{corner}, d = 1")
+        axis.set_xlabel("bin (1 MHz each)")
+        axis.set_ylabel("dB against the tone")
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def plot(rows, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -159,3 +309,18 @@ def main(arguments):
     for row in misses:
         print(f"finsizer compare: outside the band: {row['cell']} {row['corner']} {row['v']:.3f} V "
               f"predicted {row['predicted']} ohm, schematic {row['schematic']:.1f} ohm ({row['error_pct']:+.1f} %)")
+
+    # sampling branch: SFDR at every corner, the real-reference bench at every corner
+    folder = signoff_sim(SFDR_BENCH, schematic=True)
+    sfdr = sfdr_agreement(sizing, read_figures(folder, ["sfdr_db", "sfdr_d1_db", "sfdr_d0_db"]))
+    plot_spectra(folder, list(SFDR_HELD), out / "sfdr_spectra.png")
+    ref = junction_rows(read_figures(signoff_sim(REF_BENCH, schematic=True),
+                                     ["junction_*", "well_*", "idd_mean_ua", "idd_peak_ua", "charge_error_pct",
+                                      "charge_error_diff_pct", "charge_linearity_pct"]))
+    (out / "branch.json").write_text(json.dumps({"sfdr": sfdr, "ref": ref}, indent=1) + "\n")
+    (out / "branch.md").write_text(branch_report(sfdr, ref))
+    for row in sfdr:
+        state = {None: "reported", True: "within the band", False: "OUTSIDE the band"}[row["within"]]
+        print(f"finsizer compare: SFDR at {row['corner']} predicted {row['predicted']:.1f} dB, schematic "
+              f"{row['schematic']:.1f} dB ({row['error_db']:+.1f} dB), {state}")
+    print(f"finsizer compare: no well junction at or above {JUNCTION_MAX:g} uA forward; report in {out / 'branch.md'}")

@@ -26,6 +26,17 @@ class Tone:
 
 
 @dataclass(frozen=True)
+class Opening:
+    """The NMOS of F1 while its gate falls from VDD, the PMOS being off at VCMI."""
+    conductance: float            # mu Cox W/L in S/V
+    vth:         float            # V, at V_SB = VCMI
+    channel:     float            # gate capacitance in F, its charge C (V_GS - V_TH)
+    vdd:         float
+    vcmi:        float
+    fall:        float            # s, VDD to 0
+
+
+@dataclass(frozen=True)
 class Branch:
     volts:     tuple              # levels of the on-resistance curve, rising
     ohms:      tuple              # equation 10 at those levels
@@ -34,6 +45,7 @@ class Branch:
     track:     float              # tracking time in s
     refp:      float = 1.25
     refn:      float = 0.25
+    opening:   Opening = None     # F1's fall and channel charge, left out when None
 
 
 def check(branch, tone):
@@ -48,6 +60,14 @@ def check(branch, tone):
         value = getattr(branch, name)
         if not math.isfinite(value) or value < 0 or (name != "series" and value == 0):
             raise FinsizerError(f"tracking model: {name} = {value!r} is not a positive number")
+    opening = branch.opening
+    if opening is not None:
+        for name in ("conductance", "vth", "channel", "vdd", "vcmi", "fall"):
+            value = getattr(opening, name)
+            if not math.isfinite(value) or value <= 0:
+                raise FinsizerError(f"tracking model: F1 {name} = {value!r} is not a positive number")
+        if opening.vdd - opening.vcmi <= opening.vth:
+            raise FinsizerError(f"tracking model: F1 is off at VCMI = {opening.vcmi} V with V_TH = {opening.vth} V")
     low = min(tone.common - tone.amplitude, branch.refn)
     high = max(tone.common + tone.amplitude, branch.refp)
     if low < volts[0] - 1e-9 or high > volts[-1] + 1e-9:
@@ -63,12 +83,30 @@ def check(branch, tone):
 # ---------------------------------------------------------------------------
 
 # Each tracking phase starts with the bottom plate at the reference of the
-# F2 before it and ends when F1 opens. The gate's resistance is read at the
-# middle of its two terminals, the input and the bottom plate, and F1 adds
-# its constant resistance; the top plate stays at VCMI.
+# F2 before it and ends when F1 starts to open. The gate's resistance is read
+# at the middle of its two terminals, the input and the bottom plate, and F1
+# adds its constant resistance. v is the voltage across Cs plus VCMI, so a
+# sample moves Cs (v - vref) in the F2 that follows.
+#
+# While F1's gate falls, its conductance g falls with the overdrive u and
+# half of its channel charge, C u, enters the top plate. With the current i
+# through the gate and Cs, the top plate sits (i + i_inj)/g above VCMI, so
+# i = (g (vin - v) - i_inj) / (g R + 1). The charge that stays on Cs depends
+# on R(v), which makes the split signal-dependent.
+
+def rk4(slope, t, v, h, steps):
+    for _ in range(steps):
+        k1 = slope(t, v)
+        k2 = slope(t + h / 2, v + h / 2 * k1)
+        k3 = slope(t + h / 2, v + h / 2 * k2)
+        k4 = slope(t + h, v + h * k3)
+        v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        t = t + h
+    return v
+
 
 def sampled(branch, tone, d, steps=1000):
-    """Bottom-plate voltages at the sampling instants, {side: array}, for d held at 0 or 1."""
+    """Voltages across Cs plus VCMI once F1 is open, {side: array}, for d held at 0 or 1."""
     check(branch, tone)
     if d not in (0, 1):
         raise FinsizerError(f"tracking model: d = {d!r} is not 0 or 1")
@@ -80,28 +118,32 @@ def sampled(branch, tone, d, steps=1000):
     omega = 2 * math.pi * tone.frequency
     start = {"p": branch.refp if d else branch.refn, "n": branch.refn if d else branch.refp}
     sign = {"p": 1.0, "n": -1.0}
+    opening = branch.opening
 
     found = {}
     for side in ("p", "n"):
         def source(t):
             return tone.common + sign[side] * tone.amplitude * np.sin(omega * t)
 
-        def slope(t, v):
+        def gate(t, v):
             vin = source(t)
-            resistance = np.interp(0.5 * (vin + v), volts, ohms) + branch.series
-            return (vin - v) / (resistance * branch.cs)
+            return vin, np.interp(0.5 * (vin + v), volts, ohms)
 
-        # RK4 over the tracking phase of every sample at once
-        h = branch.track / steps
-        t = instants - branch.track
-        v = np.full(tone.samples, start[side])
-        for _ in range(steps):
-            k1 = slope(t, v)
-            k2 = slope(t + h / 2, v + h / 2 * k1)
-            k3 = slope(t + h / 2, v + h / 2 * k2)
-            k4 = slope(t + h, v + h * k3)
-            v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-            t = t + h
+        def tracking(t, v):
+            vin, resistance = gate(t, v)
+            return (vin - v) / ((resistance + branch.series) * branch.cs)
+
+        def falling(t, v):
+            vin, resistance = gate(t, v)
+            overdrive = opening.vdd * (1 - (t - instants) / opening.fall) - opening.vcmi - opening.vth
+            g = opening.conductance * overdrive
+            injected = -0.5 * opening.channel * opening.vdd / opening.fall
+            return (g * (vin - v) - injected) / ((g * resistance + 1) * branch.cs)
+
+        v = rk4(tracking, instants - branch.track, np.full(tone.samples, start[side]), branch.track / steps, steps)
+        if opening is not None:
+            cut = opening.fall * (opening.vdd - opening.vcmi - opening.vth) / opening.vdd
+            v = rk4(falling, instants, v, cut / steps, steps)
         found[side] = v
     return found
 

@@ -95,3 +95,107 @@ def test_every_point_of_every_corner_is_within_the_band():
     assert len(rows) == 2 * 4 * 41
     assert misses <= listed, f"points outside the band that are not listed: {sorted(misses - listed)}"
     assert all(row["extracted"] is not None for row in rows), "the extracted netlists were not run"
+
+
+# ---------------------------------------------------------------------------
+# Sampling branch
+# ---------------------------------------------------------------------------
+
+SFDR = ["sfdr_db", "sfdr_d1_db", "sfdr_d0_db"]
+
+
+def branch_sizing(tt, ss_cold):
+    return {"cells": {"sampling_branch": {"predicted": {"tt": {"sfdr_db": tt}, "ss_cold": {"sfdr_db": ss_cold}}}}}
+
+
+def ref_figures(**changes):
+    figures = {"junction_xin_p_xmn_drain_ua": 2e-4, "junction_xr1_n_xmp_source_ua": -3e-3, "well_xin_p_pw_a_mv": 30.0,
+               "well_xr1_p_nw_a_mv": 226.0, "idd_mean_ua": 3.8, "idd_peak_ua": 1260.0, "charge_error_pct": 10.0,
+               "charge_error_diff_pct": 0.3, "charge_linearity_pct": 0.01}
+    figures.update(changes)
+    return {"tt": figures}
+
+
+def test_read_sfdr_figures():
+    found = compare.read_figures(CASES / "branch", SFDR)
+    assert found["tt"]["sfdr_db"] == 95.5 and found["ss_cold"]["sfdr_d1_db"] == 72.1
+
+
+def test_garbled_sfdr_figure_fails():
+    with pytest.raises(FinsizerError, match=r"command.log: sfdr_db = '9S.500' is not a number"):
+        compare.read_figures(CASES / "branch_garbled", SFDR)
+
+
+def test_missing_sfdr_figure_fails():
+    # the ss_cold run printed no fundamental
+    with pytest.raises(FinsizerError, match="ss_cold/command.log: no figure fundamental_d1_pc"):
+        compare.read_figures(CASES / "branch", ["cs_pf", "fundamental_d1_pc"])
+
+
+def test_sfdr_band_just_inside_and_just_past_in_both_senses():
+    found = compare.read_figures(CASES / "branch", SFDR)
+    # tt: 100.49 against 95.5 is +4.99 dB; ss_cold: 66.99 against 72.0 is -5.01 dB
+    rows = {row["corner"]: row for row in compare.sfdr_agreement(branch_sizing(100.49, 66.99), found)}
+    assert (rows["tt"]["within"], rows["ss_cold"]["within"]) == (True, False)
+    # tt: 100.51 is +5.01 dB; ss_cold: 67.01 is -4.99 dB
+    rows = {row["corner"]: row for row in compare.sfdr_agreement(branch_sizing(100.51, 67.01), found)}
+    assert (rows["tt"]["within"], rows["ss_cold"]["within"]) == (False, True)
+
+
+def test_sfdr_without_a_held_corner_fails():
+    found = compare.read_figures(CASES / "branch", SFDR)
+    del found["ss_cold"]
+    with pytest.raises(FinsizerError, match="no simulated SFDR of the sampling branch at ss_cold"):
+        compare.sfdr_agreement(branch_sizing(100.0, 72.0), found)
+
+
+@pytest.mark.parametrize("first, second", [(2e-4, 5e-4), (5e-4, 2e-4)])
+def test_the_largest_junction_current_is_reported_in_either_order(first, second):
+    rows = compare.junction_rows(ref_figures(junction_xin_p_xmn_drain_ua=first, junction_xr1_n_xmp_source_ua=second))
+    assert rows[0]["junction_ua"] == 5e-4
+    assert rows[0]["junction"] == ("xr1_n_xmp_source" if second > first else "xin_p_xmn_drain")
+    assert rows[0]["well"] == "xr1_p_nw_a"
+
+
+def test_junction_just_below_and_at_the_limit():
+    compare.junction_rows(ref_figures(junction_xin_p_xmn_drain_ua=0.999))
+    with pytest.raises(FinsizerError, match="junction_xin_p_xmn_drain_ua = 1 uA forward"):
+        compare.junction_rows(ref_figures(junction_xin_p_xmn_drain_ua=1.0))
+
+
+def test_ref_run_without_junctions_fails():
+    figures = ref_figures()
+    for name in [name for name in figures["tt"] if name.startswith("junction_")]:
+        del figures["tt"][name]
+    with pytest.raises(FinsizerError, match="printed no junction currents"):
+        compare.junction_rows(figures)
+
+
+# ---------------------------------------------------------------------------
+# The run of finsizer compare: sampling branch
+# ---------------------------------------------------------------------------
+
+def branch_run():
+    path = Path("build/compare/branch.json")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make test runs finsizer compare first")
+    return json.loads(path.read_text())
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt", marks=pytest.mark.xfail(reason="listed miss: the tracking model leaves out the bottom plate's "
+                                                      "junction capacitance and puts tt about 6 dB above the schematic",
+                                               strict=False)),
+    "ss_cold",
+])
+def test_predicted_sfdr_within_the_band(corner):
+    rows = {row["corner"]: row for row in branch_run()["sfdr"]}
+    assert set(rows) == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+    assert rows[corner]["within"], f"{corner}: predicted {rows[corner]['predicted']} dB, " \
+                                   f"schematic {rows[corner]['schematic']} dB"
+
+
+def test_real_references_at_every_corner():
+    rows = branch_run()["ref"]
+    assert {row["corner"] for row in rows} == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+    assert all(row["junction_ua"] < compare.JUNCTION_MAX for row in rows)

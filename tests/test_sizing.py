@@ -223,6 +223,6 @@ def test_top_switch_against_hand_calculation():
     # the PMOS at V_SG = 0.45 V is off. 60 ohm / 1.1 needs W = 38.89 um, eight
     # fingers of 4.861 um, rounded up to 4.9 um: 39.2 um.
     data = design()
-    switch = sampling_branch.size_top_switch(square_law_tables(), data, [TT])
+    switch = sampling_branch.size_top_switch(square_law_tables(), data, [TT], 60.0)
     assert (switch["w"], switch["nf"]) == (39.2, 8)
     assert switch["predicted_ohm"]["tt"] <= 60.0 / 1.1 + 0.1

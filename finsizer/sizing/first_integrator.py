@@ -21,7 +21,7 @@ REQUIRED = {
     "capacitors": ("cs_pf", "ci_pf", "unit_pf", "mim_ff_per_um2", "mim_grow_um"),
     "tgate":      ("settle_db", "ref_ohm_max", "mobility_corner", "mobility_vov", "length_um", "finger_max_um",
                    "width_step_um", "width_max_um", "margin"),
-    "top_switch": ("ohm_max", "length_um", "finger_max_um", "width_step_um", "width_max_um", "margin"),
+    "top_switch": ("f1_ohm_max", "f2_ohm_max", "length_um", "finger_max_um", "width_step_um", "width_max_um", "margin"),
     "sfdr":       ("corner", "min_db"),
     "tone":       ("frequency_mhz", "amplitude_v", "lead_in", "samples"),
 }
@@ -85,11 +85,13 @@ def size_design(design, tables, corners):
     ratio = equations.pmos_to_nmos_ratio(mu_n_cox, mu_p_cox)
 
     # top-plate switches, clock timing and the settling target of the input gate
-    switch = sampling_branch.size_top_switch(tables, design, corners)
+    switches = {name: sampling_branch.size_top_switch(tables, design, corners, design["top_switch"][f"{name}_ohm_max"])
+                for name in ("f1", "f2")}
+    switch = switches["f1"]
     timing = corner_timing(tables, design, corners)
     t_track = tracking_time(design)
     tau = t_track / equations.settle_time_constants(gate["settle_db"])
-    target_in = tau / (design["capacitors"]["cs_pf"] * 1e-12) - design["top_switch"]["ohm_max"]
+    target_in = tau / (design["capacitors"]["cs_pf"] * 1e-12) - design["top_switch"]["f1_ohm_max"]
     target_ref = gate["ref_ohm_max"]
 
     # gates: on-resistance first, then the input gate widened for the SFDR target
@@ -137,14 +139,14 @@ def size_design(design, tables, corners):
 
     # branch
     side, units = sampling_branch.mim_unit(design)
-    entry = sampling_branch.branch_cell(switch, side, units)
-    entry["top_switch"] = {"ohm_max": design["top_switch"]["ohm_max"], "margin": design["top_switch"]["margin"],
-                           "corner": switch["corner"],
-                           "predicted_ohm": {name: round(ohm, 2) for name, ohm in switch["predicted_ohm"].items()}}
+    entry = sampling_branch.branch_cell(switches, side, units)
+    entry["top_switch"] = {name: {"ohm_max": design["top_switch"][f"{name}_ohm_max"],
+                                  "margin": design["top_switch"]["margin"], "corner": found["corner"],
+                                  "predicted_ohm": {corner: round(ohm, 2) for corner, ohm in found["predicted_ohm"].items()}}
+                           for name, found in switches.items()}
     entry["target"] = {"corner": design["sfdr"]["corner"], "sfdr_db": design["sfdr"]["min_db"],
                        "met": sfdr_target is not None}
-    entry["predicted"] = {corner.name: sampling_branch.predict(tables, design, corner, widths_in,
-                                                               switch["predicted_ohm"][corner.name], timing)
+    entry["predicted"] = {corner.name: sampling_branch.predict(tables, design, corner, widths_in, switch, timing)
                           for corner in corners}
     result["cells"]["sampling_branch"] = entry
     return result
@@ -177,9 +179,11 @@ def main(arguments):
               f"at {target['corner']} against {target['ron_max_ohm']:.1f} ohm over {len(target['volts'])} points")
     branch = result["cells"]["sampling_branch"]
     values = branch["values"]
-    print(f"finsizer size: top-plate switches N and P {values['w_f1n']}/{values['l_f1n']} nf {values['nf_f1n']}, "
-          f"highest {max(branch['top_switch']['predicted_ohm'].values()):.1f} ohm at VCMI; "
-          f"Cs units {values['w_cs']} x {values['l_cs']} um")
+    for name in ("f1", "f2"):
+        print(f"finsizer size: top-plate switch {name.upper()} N and P {values[f'w_{name}n']}/{values[f'l_{name}n']} "
+              f"nf {values[f'nf_{name}n']}, highest {max(branch['top_switch'][name]['predicted_ohm'].values()):.1f} "
+              f"ohm at VCMI")
+    print(f"finsizer size: Cs units {values['w_cs']} x {values['l_cs']} um")
     print("finsizer size: predicted SFDR " + ", ".join(f"{name} {figure['sfdr_db']:.1f} dB"
                                                        for name, figure in branch["predicted"].items()))
     for miss in result["misses"]:

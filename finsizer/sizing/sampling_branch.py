@@ -5,7 +5,7 @@
 import math
 
 from finsizer import equations, tracking
-from finsizer.sizing.common import NMOS, PMOS, SizingFailure, fingers, ron_curve, ron_plain
+from finsizer.sizing.common import METHOD, NMOS, PMOS, SizingFailure, channel_terms, fingers, ron_curve, ron_plain
 from finsizer.sizing.tgate import gate_widths
 
 PORTS = ["inp", "inn", "refp", "refn", "vcmi", "sump", "sumn", "f1", "f1b", "f1d", "f1db",
@@ -35,7 +35,7 @@ MIM = "cap_mim_m3_1"
 # Top-plate switches
 # ---------------------------------------------------------------------------
 
-def size_top_switch(tables, design, corners):
+def size_top_switch(tables, design, corners, ohm_max):
     """W_N = W_P (equation 13 at equal length) for the highest on-resistance at VCMI over all corners.
 
     The bulks sit at the rails, so the NMOS sees V_SB = VCMI and the PMOS is
@@ -52,15 +52,26 @@ def size_top_switch(tables, design, corners):
         if ohm > worst:
             worst, worst_corner = ohm, corner
 
-    nf, width = fingers(probe * worst * switch["margin"] / switch["ohm_max"], switch["finger_max_um"],
+    nf, width = fingers(probe * worst * switch["margin"] / ohm_max, switch["finger_max_um"],
                         switch["width_step_um"])
     if width > switch["width_max_um"]:
-        raise SizingFailure(f"the top-plate switch needs {width} um for {switch['ohm_max']} ohm at "
+        raise SizingFailure(f"the top-plate switch needs {width} um for {ohm_max} ohm at "
                             f"{worst_corner.name}, more than width_max_um = {switch['width_max_um']} um",
                             best={"w": width, "nf": nf})
     predicted = {corner.name: ron_plain(tables, corner.name, corner.vdd, width, w_p_of(width), length, vcmi)
                  for corner in corners}
     return {"w": width, "nf": nf, "l": length, "corner": worst_corner.name, "predicted_ohm": predicted}
+
+
+def opening(tables, design, corner, switch, timing):
+    """F1's NMOS as it opens at one corner: conductance per volt, V_TH and gate capacitance at VCMI."""
+    vcmi, length, width = design["levels"]["vcmi"], switch["l"], switch["w"]
+    table = tables(NMOS, corner.name)
+    mu_cox, v_th = channel_terms(table, length, [corner.vdd - vcmi], v_sb=vcmi)
+    gate = float(table.lookup("cgg", L=length, VGS=corner.vdd - vcmi, VDS=0.0, VSB=vcmi, method=METHOD))
+    return tracking.Opening(conductance=float(mu_cox[0]) * width / length, vth=float(v_th[0]),
+                            channel=gate * width / table.W, vdd=corner.vdd, vcmi=vcmi,
+                            fall=timing["corners"][corner.name]["edge_ns"] * 1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -90,20 +101,21 @@ def tone_of(design):
                          clock=design["clock"]["frequency_mhz"] * 1e6)
 
 
-def branch_model(tables, design, corner, widths, series, timing):
-    """The tracking model of the input gate at one corner."""
+def branch_model(tables, design, corner, widths, switch, timing):
+    """The tracking model of the input gate and F1 at one corner."""
     levels, gate = design["levels"], design["tgate"]
     volts = [round(levels["signal_lo"] + k * levels["step_v"], 6)
              for k in range(round((levels["signal_hi"] - levels["signal_lo"]) / levels["step_v"]) + 1)]
     ohms = ron_curve(tables, corner.name, corner.vdd, widths["w_n"], widths["w_p"], gate["length_um"], volts)
     track = (timing["period_ns"] / 2 - timing["corners"][corner.name]["t_nol_ns"]) * 1e-9
-    return tracking.Branch(volts=tuple(volts), ohms=tuple(ohms), series=series,
+    return tracking.Branch(volts=tuple(volts), ohms=tuple(ohms), series=switch["predicted_ohm"][corner.name],
                            cs=design["capacitors"]["cs_pf"] * 1e-12, track=track,
-                           refp=levels["refp"], refn=levels["refn"])
+                           refp=levels["refp"], refn=levels["refn"],
+                           opening=opening(tables, design, corner, switch, timing))
 
 
-def predict(tables, design, corner, widths, series, timing):
-    lower, figures = tracking.predicted_sfdr(branch_model(tables, design, corner, widths, series, timing),
+def predict(tables, design, corner, widths, switch, timing):
+    lower, figures = tracking.predicted_sfdr(branch_model(tables, design, corner, widths, switch, timing),
                                              tone_of(design))
     return {"sfdr_db": round(lower, 2), "sfdr_d1_db": round(figures[1][0], 2), "sfdr_d0_db": round(figures[0][0], 2),
             "spur_bin": figures[1][1] if figures[1][0] <= figures[0][0] else figures[0][1]}
@@ -117,11 +129,10 @@ def widen_for_sfdr(tables, design, corners, ratio, widths, switch, timing):
     """
     gate, target = design["tgate"], design["sfdr"]
     corner = next((entry for entry in corners if entry.name == target["corner"]), None)
-    series = switch["predicted_ohm"][target["corner"]]
 
     def figure(w_n, up=True):
         trial = gate_widths(gate, w_n, ratio, up)
-        return trial, predict(tables, design, corner, trial, series, timing)["sfdr_db"]
+        return trial, predict(tables, design, corner, trial, switch, timing)["sfdr_db"]
 
     low, low_figure = widths["w_n"], figure(widths["w_n"])[1]
     if low_figure >= target["min_db"]:
@@ -152,9 +163,10 @@ def widen_for_sfdr(tables, design, corners, ratio, widths, switch, timing):
 # Cell
 # ---------------------------------------------------------------------------
 
-def branch_cell(switch, side, units):
+def branch_cell(switches, side, units):
     values, devices = {}, {}
     for name, (model, prefix, drain, gate, source, body) in SWITCHES.items():
+        switch = switches[prefix[:2]]
         values.update({f"w_{prefix}": switch["w"], f"l_{prefix}": switch["l"], f"nf_{prefix}": switch["nf"]})
         devices[name] = {"model": model, "w": switch["w"], "l": switch["l"], "nf": switch["nf"], "count": 2,
                          "d": drain, "g": gate, "s": source, "b": body}

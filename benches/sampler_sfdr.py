@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# sampler_sfdr.py   Runner of the sampling-branch benches at one corner
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+
+import sampler_fft  # noqa: E402
+
+SIZING          = Path("build/sizing/first_integrator.json")
+DECKS           = {"sfdr": BENCHES / "sampler_sfdr.sp", "ref": BENCHES / "sampler_ref.sp"}
+ENVIRONMENT     = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+STEPS_PER_EDGE  = 1
+BITS            = (1, 0)
+CS_AGREEMENT    = 1e-9
+CHARGES         = "charges.txt"
+
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+"""
+
+FAILURE  = re.compile(r"(?im)^\s*(error|fatal)\b|^\S*error:|timestep too small|simulation\(s\) aborted|"
+                      r"no simulations run|no such vector|undefined parameter|is not a valid|unable to open|"
+                      r"cannot open|too (few|many) parameters|warning: (upper|lower) limit")
+VALUE    = re.compile(r"^(\w+) = (\S+)\s*$")
+WELL     = re.compile(r"^well (\w+) (pw|nw) (a|b) (\S+)\s*$")
+JUNCTION = re.compile(r"^junction (\w+) (\w+) (drain|source) (\S+)\s*$")
+
+# the branch as drawn: gates with their devices, and the top-plate switches
+GATES         = {"xin_p": "tgate_in", "xr1_p": "tgate_ref", "xr2_p": "tgate_ref",
+                 "xin_n": "tgate_in", "xr1_n": "tgate_ref", "xr2_n": "tgate_ref"}
+GATE_DEVICES  = {"xmn": "nfet", "xmnb": "nfet", "xmnr": "nfet", "xmp": "pfet", "xmpb": "pfet", "xmpr": "pfet"}
+SWITCHES      = {"xf1n_p": "nfet", "xf2n_p": "nfet", "xf1n_n": "nfet", "xf2n_n": "nfet",
+                 "xf1p_p": "pfet", "xf2p_p": "pfet", "xf1p_n": "pfet", "xf2p_n": "pfet"}
+WELLS         = len(GATES) * 4
+JUNCTIONS     = (len(GATES) * len(GATE_DEVICES) + len(SWITCHES)) * 2
+
+
+class BenchError(Exception):
+    """A run that cannot give its figures."""
+
+
+# ---------------------------------------------------------------------------
+# Sizing result
+# ---------------------------------------------------------------------------
+
+def number(table, key, where, path):
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{path}: {where}.{key} = {value!r} is not a positive number")
+    return float(value)
+
+
+def read_sizing(path, corner, tone=True):
+    """Deck parameters in SI units: the corner's clock, Cs units and, for sfdr, the tone."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no sizing result (run finsizer size first)") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path}: not a readable JSON sizing result ({error})") from None
+    if not isinstance(data, dict):
+        raise BenchError(f"{path}: not a sizing result")
+
+    clock = data.get("clock")
+    corners = clock.get("corners") if isinstance(clock, dict) else None
+    if not isinstance(corners, dict):
+        raise BenchError(f"{path}: no clock corners in the sizing result")
+    if corner not in corners:
+        raise BenchError(f"{path}: clock.corners has no corner {corner!r} (it has {', '.join(corners) or 'none'})")
+    timing = corners[corner]
+    where = f"clock.corners.{corner}"
+    period = number(clock, "period_ns", "clock", path)
+    delay = number(timing, "delay_ns", where, path)
+    edge = number(timing, "edge_ns", where, path)
+    t_nol = number(timing, "t_nol_ns", where, path)
+
+    # every flat part of the bench clocks must be longer than zero
+    widths = {"F1 low": period / 2 + t_nol - edge, "F1d low": period / 2 + t_nol - delay - edge,
+              "F2 high": period / 2 - t_nol - edge, "F2d high": period / 2 + delay - t_nol - edge}
+    for name, width in widths.items():
+        if width <= 0:
+            raise BenchError(f"{path}: {where} gives {name} a width of {width:.4g} ns (delay {delay:g}, "
+                             f"edge {edge:g}, t_nol {t_nol:g}, period {period:g} ns)")
+
+    branch = data.get("cells", {}).get("sampling_branch") if isinstance(data.get("cells"), dict) else None
+    values = branch.get("values") if isinstance(branch, dict) else None
+    if not isinstance(values, dict):
+        raise BenchError(f"{path}: no values of cell sampling_branch")
+    parameters = {"period": period * 1e-9, "delay": delay * 1e-9, "edge": edge * 1e-9, "tnol": t_nol * 1e-9,
+                  "tmax": edge * 1e-9 / STEPS_PER_EDGE,
+                  "w_cs": number(values, "w_cs", "cells.sampling_branch.values", path),
+                  "l_cs": number(values, "l_cs", "cells.sampling_branch.values", path)}
+    if tone:
+        parameters.update(read_tone(data, period, path))
+    return parameters
+
+
+def read_tone(data, period_ns, path):
+    tone = data.get("tone")
+    frequency = number(tone, "frequency_mhz", "tone", path)
+    amplitude = number(tone, "amplitude_v", "tone", path)
+    lead_in, samples = (tone.get(key) for key in ("lead_in", "samples"))
+    if isinstance(lead_in, bool) or not isinstance(lead_in, int) or lead_in < 0:
+        raise BenchError(f"{path}: tone.lead_in = {lead_in!r} is not a whole number of periods")
+    if samples != sampler_fft.SAMPLES:
+        raise BenchError(f"{path}: tone.samples = {samples!r}, but the FFT takes {sampler_fft.SAMPLES}")
+    cycles = frequency * period_ns * samples / 1000.0
+    if abs(cycles - sampler_fft.TONE_BIN) > 1e-9:
+        raise BenchError(f"{path}: tone.frequency_mhz = {frequency:g} makes {cycles:.6g} cycles in "
+                         f"{samples} periods of {period_ns:g} ns, not {sampler_fft.TONE_BIN}")
+    return {"fin": frequency * 1e6, "amplitude": amplitude, "lead_in": lead_in, "periods": lead_in + samples}
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def subcircuits(text):
+    """{name: (instances, words)} of each .subckt in lower case: instances maps each X line to its cell or
+    model, and words holds the nets of every element line (with some values and models among them)."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, current = {}, None
+    for line in lines:
+        words = re.sub(r"'[^']*'|\{[^}]*\}", "", line).split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = found.setdefault(words[1], ({}, set(words[2:])))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith((".", "*")):
+            named = [word for word in words[1:] if "=" not in word]
+            current[1].update(named)
+            if words[0].startswith("x") and named:
+                current[0][words[0]] = named[-1]
+    return found
+
+
+def missing_devices(text):
+    """The first device that the junction probes need and the netlist lacks, or None."""
+    cells = subcircuits(text)
+    if "sampling_branch" not in cells:
+        return "no subcircuit sampling_branch"
+    branch = cells["sampling_branch"][0]
+    for gate, cell in GATES.items():
+        if branch.get(gate) != cell:
+            return f"no instance {gate} of {cell} in sampling_branch"
+        for device, kind in GATE_DEVICES.items():
+            if cells.get(cell, ({}, set()))[0].get(device) != f"sky130_fd_pr__{kind}_01v8_lvt":
+                return f"no device {device} ({kind}_01v8_lvt) in {cell}"
+    for switch, kind in SWITCHES.items():
+        if branch.get(switch) != f"sky130_fd_pr__{kind}_01v8_lvt":
+            return f"no device {switch} ({kind}_01v8_lvt) in sampling_branch"
+    return None
+
+
+def well_nets(text):
+    """(flat, reason): flat is 1 where the wells are nets like xin_p_pw of sampling_branch, 0 where
+    they are pw and nw inside each gate; reason says why they cannot be probed, else None."""
+    cells = subcircuits(text)
+    instances, nets = cells.get("sampling_branch", ({}, set()))
+    if all(f"{gate}_{well}" in nets for gate in GATES for well in ("pw", "nw")):
+        return 1, None
+    for gate, cell in GATES.items():
+        if instances.get(gate) != cell or not {"pw", "nw"} <= cells.get(cell, ({}, set()))[1]:
+            return 0, f"neither the nets {gate}_pw and {gate}_nw nor an instance {gate} of {cell} with nets pw and nw"
+    return 0, None
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+
+def compose(body, header, netlist, parameters):
+    """The run deck: the body's title, the header, the cells and the parameters, then the body."""
+    lines = Path(body).read_text().splitlines()
+    included = [f'.include "{header}"', f'.include "{netlist}"']
+    values = [f".param {name} = {value!r}" for name, value in parameters.items()]
+    return "\n".join([lines[0], *included, *values, *lines[1:]]) + "\n"
+
+
+def simulate(folder, name, deck):
+    """Run one deck in the folder with one thread and return its standard output."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise BenchError("ngspice is not on PATH")
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run([binary, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, errors="replace")
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    log.write_text(done.stdout)
+    errors.write_text(done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{folder / name}.sp: ngspice exited with {done.returncode}; see {log} and {errors}")
+    for text, path in ((done.stdout, log), (done.stderr, errors)):
+        found = FAILURE.search(text)
+        if found:
+            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+            raise BenchError(f"{path}: ngspice reported '{line}'")
+    return done.stdout
+
+
+def printed(text, path, names):
+    """[(line number, name, value)] of the lines 'name = value' of the given names, in order."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = VALUE.match(line)
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise BenchError(f"{path}: line {number}: {match[1]} = {match[2]!r} is not a number") from None
+            found.append((number, match[1], value))
+        elif line.split(" ", 1)[0] in names:
+            raise BenchError(f"{path}: line {number}: {line.strip()!r} is not 'name = value'")
+    return found
+
+
+def expect(found, path, names):
+    """The values of found, which must hold exactly the names given, in that order."""
+    for index, name in enumerate(names):
+        if index >= len(found):
+            last = found[-1][0] if found else 0
+            raise BenchError(f"{path}: the output ends after line {last}; {name} was still to come")
+        number, seen, _ = found[index]
+        if seen != name:
+            raise BenchError(f"{path}: line {number}: {seen} where {name} was to come")
+    if len(found) > len(names):
+        raise BenchError(f"{path}: line {found[len(names)][0]}: {found[len(names)][1]} after the last value")
+    return [value for _, _, value in found]
+
+
+def whole(value, path, name, expected):
+    if value != expected:
+        raise BenchError(f"{path}: {name} = {value:g}, not {expected}")
+
+
+# ---------------------------------------------------------------------------
+# sampler_sfdr
+# ---------------------------------------------------------------------------
+
+def read_sfdr(text, path, periods):
+    """(Cs in pF, {bit: {period: (charge_p, charge_n)}}) from the log of the two runs."""
+    names = ["bit", "cs_pf", *["k", "charge_p", "charge_n"] * periods] * len(BITS)
+    values = expect(printed(text, path, {"bit", "cs_pf", "k", "charge_p", "charge_n"}), path, names)
+
+    found, capacitance, size = {}, {}, len(names) // len(BITS)
+    for run, bit in enumerate(BITS):
+        chunk = values[run * size:(run + 1) * size]
+        whole(chunk[0], path, "bit", bit)
+        capacitance[bit] = chunk[1]
+        found[bit] = {}
+        for period in range(periods):
+            k, charge_p, charge_n = chunk[2 + 3 * period:5 + 3 * period]
+            whole(k, path, "k", period)
+            found[bit][period] = (charge_p, charge_n)
+
+    # the d = 0 run must be the same mismatch sample as the d = 1 run
+    first, second = (capacitance[bit] for bit in BITS)
+    if not all(math.isfinite(value) and value > 0 for value in (first, second)):
+        raise BenchError(f"{path}: Cs = {first!r} and {second!r} pF are not capacitances")
+    if abs(second - first) > CS_AGREEMENT * first:
+        raise BenchError(f"{path}: Cs = {first!r} pF with d = 1 but {second!r} pF with d = 0, "
+                         f"so the runs are not the same circuit")
+    return first, found
+
+
+def run_sfdr(folder, parameters):
+    deck = compose(DECKS["sfdr"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], parameters)
+    text = simulate(folder, "sampler_sfdr", deck)
+    capacitance, periods = read_sfdr(text, folder / "sampler_sfdr.log", parameters["periods"])
+    charges = folder / CHARGES
+    charges.write_text(sampler_fft.format_charges(capacitance, 2 * parameters["amplitude"],
+                                                  parameters["lead_in"], periods))
+    return sampler_fft.main([str(charges)])
+
+
+# ---------------------------------------------------------------------------
+# sampler_ref
+# ---------------------------------------------------------------------------
+
+REFERENCES = {"p": {1: 1.25, 0: 0.25}, "n": {1: 0.25, 0: 1.25}}
+
+
+def read_ref(text, path, junctions, wells=True):
+    """Figures of the real-reference run: charge error, supply current, wells and junctions."""
+    found = printed(text, path, {"cs_pf", "periods", "lead_in", "k", "bit", "vin_p", "vin_n", "charge_p",
+                                 "charge_n", "idd_mean_ua", "idd_peak_ua"})
+    if len(found) < 3:
+        raise BenchError(f"{path}: the output ends before Cs, the periods and the lead-in were printed")
+    periods, lead_in = int(found[1][2]), int(found[2][2])
+    record = ["k", "bit", "vin_p", "vin_n", "charge_p", "charge_n"]
+    names = ["cs_pf", "periods", "lead_in", *record * periods, "idd_mean_ua", "idd_peak_ua"]
+    values = expect(found, path, names)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{path}: a printed value is not a number ({[v for v in values if not math.isfinite(v)][0]})")
+    capacitance = values[0]
+    if capacitance <= 0 or not 0 <= lead_in < periods:
+        raise BenchError(f"{path}: Cs = {capacitance:g} pF, periods = {periods}, lead_in = {lead_in} do not fit")
+
+    # charge onto each virtual ground against Cs (Vref - Vin), each side and their difference
+    worst, differential = (0.0, None, None), 0.0
+    rows, measured = [], []
+    for period in range(periods):
+        k, bit, vin_p, vin_n, charge_p, charge_n = values[3 + 6 * period:9 + 6 * period]
+        whole(k, path, "k", period)
+        if bit not in BITS:
+            raise BenchError(f"{path}: bit = {bit:g} in period {period}")
+        if period < lead_in:
+            continue
+        ideal = {side: capacitance * (REFERENCES[side][int(bit)] - vin) for side, vin in (("p", vin_p), ("n", vin_n))}
+        for side, charge in (("p", charge_p), ("n", charge_n)):
+            error = abs(charge - ideal[side]) / abs(ideal[side])
+            if error >= worst[0]:
+                worst = (error, period, side)
+        ideal_difference = ideal["p"] - ideal["n"]
+        differential = max(differential, abs(charge_p - charge_n - ideal_difference) / abs(ideal_difference))
+        rows.append((vin_p - vin_n, 1.0 if bit else -1.0, 1.0))
+        measured.append(charge_p - charge_n)
+
+    # The differential charge against a straight line in the input and the
+    # DAC sign: gain, offset and the two DAC levels are linear errors of a
+    # one-bit loop, and what stays is the charge that depends on the levels.
+    if len(rows) < 4 or len({row[0] for row in rows}) < 3 or len({row[1] for row in rows}) < 2:
+        raise BenchError(f"{path}: {len(rows)} counted periods with too few input levels and bits for the fit")
+    fit = numpy.linalg.lstsq(numpy.array(rows), numpy.array(measured), rcond=None)[0]
+    residual = float(numpy.max(numpy.abs(numpy.array(rows) @ fit - numpy.array(measured))))
+    linearity = residual / (capacitance * (REFERENCES["p"][1] - REFERENCES["p"][0]))
+
+    lines = [f"cs_pf = {capacitance:.6f}", f"charge_error_pct = {100 * worst[0]:.5f}",
+             f"worst charge error in period {worst[1]}, side {worst[2]}",
+             f"charge_error_diff_pct = {100 * differential:.5f}",
+             f"charge_linearity_pct = {100 * linearity:.5f}",
+             f"charge_gain = {fit[0] / -capacitance:.6f}",
+             f"idd_mean_ua = {values[-2]:.6g}", f"idd_peak_ua = {values[-1]:.6g}"]
+    lines += read_echoed(text, path, WELL, "well", WELLS if wells else 0, "_mv")
+    if junctions:
+        lines += read_echoed(text, path, JUNCTION, "junction", JUNCTIONS, "_ua")
+    return lines
+
+
+def read_echoed(text, path, pattern, word, count, unit):
+    """Figure lines from the echoed peaks that start with word; each must parse, and count must show."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(word + " "):
+            continue
+        match = pattern.match(line)
+        try:
+            value = float(match[4]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: line {number}: {line.strip()!r} does not give a peak")
+        name = "_".join(part for part in match.groups()[:3] if part != "device")
+        lines.append(f"{word}_{name}{unit} = {value:.6g}")
+    if len(lines) != count:
+        raise BenchError(f"{path}: {len(lines)} {word} peaks printed, not {count}")
+    return lines
+
+
+def run_ref(folder, parameters):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: cannot be read ({error.strerror})") from None
+    devices = missing_devices(text)
+    flat, wells = well_nets(text)
+    switches = {"junctions": 0 if devices else 1, "wells": 0 if wells else 1, "flat": flat}
+    deck = compose(DECKS["ref"], os.environ["SIGNOFF_HEADER"], netlist, parameters | switches)
+    log = simulate(folder, "sampler_ref", deck)
+
+    lines = read_ref(log, folder / "sampler_ref.log", junctions=devices is None, wells=wells is None)
+    if wells:
+        lines.append(f"well voltages not measured: {netlist} has {wells}")
+    if devices:
+        lines.append(f"junction currents not measured: {netlist} has {devices}, as an extracted netlist "
+                     f"renumbers its devices{'' if wells else '; the well voltages above stand in for them'}")
+    print("\n".join(lines))
+    return 0
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def main(arguments):
+    mode = arguments[0] if arguments else "sfdr"
+    if mode not in DECKS or len(arguments) > 1:
+        print("usage: sampler_sfdr.py [ref]", file=sys.stderr)
+        return 2
+    try:
+        missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set; signoff sets them for each corner and sample")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        if not folder.is_dir():
+            raise BenchError(f"SIGNOFF_DIR = {folder} is not a folder")
+        parameters = read_sizing(SIZING, os.environ["SIGNOFF_CORNER"], tone=mode == "sfdr")
+        return run_sfdr(folder, parameters) if mode == "sfdr" else run_ref(folder, parameters)
+    except BenchError as error:
+        print(f"sampler_{mode}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

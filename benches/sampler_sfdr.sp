@@ -1,0 +1,102 @@
+sampler_sfdr
+* ---------------------------------------------------------------------------
+* sampler_sfdr.sp   Sampled charge of the branch for a tone
+* ---------------------------------------------------------------------------
+
+* The runner puts the header, the cells and the corner's timing above this
+* body (period, delay, edge, tnol, tmax, fin, amplitude, periods, w_cs, l_cs).
+
+.param d      = 1
+.param vcmi   = 0.45
+.param vcm    = 0.75
+.param tstop  = {periods * period}
+.csparam period  = {period}
+.csparam periods = {periods}
+
+* supplies, references and common modes
+Vdd  vdd  0 {vdd}
+Vss  vss  0 0
+Vrp  refp 0 1.25
+Vrn  refn 0 0.25
+Vcmi vcmi 0 {vcmi}
+
+* tone
+Vinp inp 0 sin({vcm}  {amplitude} {fin})
+Vinn inn 0 sin({vcm} {-amplitude} {fin})
+
+* clocks: F1 falls at the start of each period, F2 rises t_nol later
+Vf1    f1    0 pulse({vdd} 0 0       {edge} {edge} {period/2 + tnol - edge}         {period})
+Vf1b   f1b   0 pulse(0 {vdd} 0       {edge} {edge} {period/2 + tnol - edge}         {period})
+Vf1d   f1d   0 pulse({vdd} 0 {delay} {edge} {edge} {period/2 + tnol - delay - edge} {period})
+Vf1db  f1db  0 pulse(0 {vdd} {delay} {edge} {edge} {period/2 + tnol - delay - edge} {period})
+Vf2    f2    0 pulse(0 {vdd} {tnol}  {edge} {edge} {period/2 - tnol - edge}         {period})
+Vf2b   f2b   0 pulse({vdd} 0 {tnol}  {edge} {edge} {period/2 - tnol - edge}         {period})
+
+* DAC phases: F2d1 pulses while d is 1, F2d2 while d is 0
+Vf2d1  f2d1  0 pulse(0 {d * vdd}             {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
+Vf2d1b f2d1b 0 pulse({vdd} {vdd - d * vdd}   {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
+Vf2d2  f2d2  0 pulse(0 {vdd - d * vdd}       {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
+Vf2d2b f2d2b 0 pulse({vdd} {d * vdd}         {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
+
+* ideal virtual grounds
+Vsump sump 0 {vcmi}
+Vsumn sumn 0 {vcmi}
+
+Xdut inp inn refp refn vcmi sump sumn f1 f1b f1d f1db f2 f2b f2d1 f2d1b f2d2 f2d2b vdd vss sampling_branch
+
+* Cs of the corner: two MIM units charged by 1 V from an ideal source
+Vcsb csb 0 pwl(0 0 1n 0 2n 1)
+Vcst cst 0 0
+Xcs1 cst csb sky130_fd_pr__cap_mim_m3_1 W={w_cs} L={l_cs}
+Xcs2 cst csb sky130_fd_pr__cap_mim_m3_1 W={w_cs} L={l_cs}
+
+* Charge integrators of 1 V per pC. The resistors only give each integrator
+* a path for the operating point, and leak 1e-9 of its charge in 1 us.
+Fqp 0 qp Vsump 1
+Fqn 0 qn Vsumn 1
+Fqc 0 qc Vcst  1
+Cqp qp 0 1p
+Cqn qn 0 1p
+Cqc qc 0 1p
+Rqp qp 0 1e15
+Rqn qn 0 1e15
+Rqc qc 0 1e15
+
+* Tolerances and a step no longer than an edge (tmax) keep the numerical
+* floor of the linear stand-in branch below -130 dB. reltol = 1e-4 moves the
+* spurs of the extracted branch by 0.04 dB and takes half as long again, so
+* 3e-4 serves. Trapezoidal integration keeps the charge of each step.
+.options reltol=3e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 method=trap
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+let bit = 1
+while bit >= 0
+  if bit < 1
+    alterparam d = 0
+    reset
+  end
+  run
+
+  * charge of each period, from one start of F1's fall to the next
+  let last = length(time) - 1
+  let cs_pf = v(qc)[last]
+  print bit
+  print cs_pf
+  let k = 0
+  let start = 0
+  while k < periods
+    * 1 fs back, so that the breakpoint at the start of F1's fall is found
+    let boundary = (k + 1) * period - 1e-15
+    let next = floor(mean(time lt boundary) * length(time) + 0.5)
+    let charge_p = v(qp)[next] - v(qp)[start]
+    let charge_n = v(qn)[next] - v(qn)[start]
+    print k charge_p charge_n
+    let start = next
+    let k = k + 1
+  end
+  let bit = bit - 1
+end
+.endc
+.end

@@ -9,9 +9,10 @@ layouts and the sign-off run always follow the tool.
 
 The first block is the first integrator of a feed-forward second-order
 modulator (1.5 V, 64 MHz, Cs = 2 pF, Ci = 4 pF). Its bulk-switched
-transmission gates tgate_in (F1d) and tgate_ref (F2d1 and F2d2) are built;
-the sampling branch, the OTA, the CMFB, the clock generator and the whole
-integrator follow, as signoff/pending lists.
+transmission gates tgate_in (F1d) and tgate_ref (F2d1 and F2d2) and the
+sampling branch that holds them (doc/sampling_branch.rst) are built; the
+OTA, the CMFB, the clock generator and the whole integrator follow, as
+signoff/pending lists.
 
 ## Set-up
 
@@ -26,10 +27,10 @@ under `$PDK_ROOT` and Python 3.11, two commands build and test everything:
 | command | result |
 |---|---|
 | `finsizer tables` | build/tables/DEVICE_CORNER.npz for nfet_01v8_lvt and pfet_01v8_lvt at every corner |
-| `finsizer size designs/first_integrator.toml` | build/sizing/first_integrator.json |
+| `finsizer size designs/first_integrator.toml` | build/sizing/first_integrator.json; a target out of reach keeps the nearest size, is listed under "misses" and printed, and `--strict` makes it fail |
 | `finsizer netlist` | build/spice/CELL.spice from xschem/CELL.sch with the sizes filled in |
 | `finsizer layout` | build/gds/CELL.gds |
-| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice |
+| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr and the real-reference bench at every corner, on the schematic |
 
 ## Device tables
 
@@ -68,6 +69,30 @@ It takes the same four axes but reads only MATLAB files and pickles, and it
 extrapolates silently outside the swept grid, so finsizer has its own lookup
 on the npz tables that refuses points outside the grid.
 
+## Sampling branch
+
+`finsizer size` sizes the top-plate switches F1 and F2 by equations 13 and
+10 at VCMI, Cs as two 1 pF MIM units a side, and widens the input gate until
+a first-order tracking model (finsizer/tracking.py) predicts the SFDR target
+of the design file at ss_cold. The model follows the bottom plate through
+each tracking phase with the gate's equation-10 resistance and F1 in
+series, and then through the fall of F1's gate, where F1's channel charge
+splits with the gate's signal-dependent resistance. The clock generator's
+delay and edges at each corner are predicted from VDD/I_on of the tables
+and written to the sizing result, where the benches read them.
+
+The benches sampler_sfdr and sampler_ref are signoff command benches: the
+runner benches/sampler_sfdr.py writes each deck (benches/sampler_sfdr.sp,
+benches/sampler_ref.sp) with the corner's clock timing, runs ngspice with one
+thread in the run folder, and hands the charges to the FFT post script
+benches/sampler_fft.py, which refuses a run without exactly 64 samples after
+the lead-in, with a NaN, or with a fundamental more than 1 dB from Cs times
+the tone.
+
+The planted fault tests/faults/inverted_mobility_ratio.patch inverts
+equation 11 in a copy of the project, whose `make layouts` re-sizes and
+redraws the branch; spec:sfdr must then fail.
+
 ## Sign-off
 
 The project needs the `signoff` command of the machine. It is the sign-off:
@@ -88,6 +113,7 @@ These test cases fail and stay in the suite as expected failures.
 | test | miss |
 |---|---|
 | tests/test_tables.py::test_table_agrees_with_operating_point, nfet and pfet, gds, linear | linear lookup gives gds 1.8 % (NMOS) and 1.4 % (PMOS) above a direct operating point at L = 0.5 um, VGS = 0.8125 V, VDS = 0.4125 V, VSB = 0.3 V (tt), outside the 1 % band; pchip lookup passes |
+| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model leaves out the bottom plate's junction capacitance and puts the SFDR at tt about 6 dB above sampler_sfdr on the schematic, outside the 5 dB band (doc/sampling_branch.rst gives the figures); ss_cold is within it |
 
 ## Layout of the repository
 
@@ -96,8 +122,8 @@ These test cases fail and stay in the suite as expected failures.
 | finsizer/ | the Python package |
 | designs/ | design targets, one TOML file for each block |
 | xschem/ | schematics and symbols |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, the runner of the command benches and the FFT post script |
 | signoff/ | sign-off configuration, the locked limits and pending |
-| tests/ | tests, tests/cases (own inputs), tests/fixtures (files from elsewhere) |
+| tests/ | tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (planted patches) |
 | doc/ | datasheets and the review table |
 | .ci/run | the CI script |
