@@ -63,10 +63,12 @@ Rqn qn 0 1e15
 Rqc qc 0 1e15
 
 * Tolerances and a step no longer than an edge (tmax) keep the numerical
-* floor of the linear stand-in branch below -130 dB. reltol = 1e-4 moves the
-* spurs of the extracted branch by 0.04 dB and takes half as long again, so
-* 3e-4 serves. Trapezoidal integration keeps the charge of each step.
-.options reltol=3e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 method=trap
+* floor of the linear stand-in branch below -130 dB. On the extracted branch
+* chgtol = 1e-18 and abstol = 1e-14 moved the spurs by 0.2 dB at ss_cold and
+* 1.2 dB at tt (near 97 dB) and took twice as long; reltol = 1e-4 without
+* KLU moved them by 0.1 dB more. Trapezoidal integration keeps the charge of
+* each step.
+.options klu reltol=3e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=trap
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

@@ -44,8 +44,12 @@ design review.
      - xschem/tgate_in.sch and xschem/tgate_ref.sch with bulk switches and
        the NMOS in an isolated p-well, tests/test_netlist.py (no bulk tied to
        a or b), and LVS of tgate_in and tgate_ref in ``signoff run``. The
-       real-reference bench (refp = 1.25 V, refn = 0.25 V, d alternating)
-       comes with the sampling branch.
+       real-reference bench sampler_ref (refp = 1.25 V, refn = 0.25 V, d
+       alternating) at every corner: on the schematic through
+       ``finsizer compare`` (peak current of every well junction, under
+       1 uA or the run fails), and on the extracted branch in ``signoff run``
+       (row ref_charge_linearity, well voltages). doc/sampling_branch.rst
+       gives the figures.
      - 1, bench in 2
    * - O2
      - At 1.425 V and an output of 1.0 V the PMOS source and cascode have
@@ -105,9 +109,12 @@ design review.
      - The FFT post script fails a run unless 64 samples follow the lead-in,
        none is NaN, and the fundamental lies within 1 dB of Cs times the tone
        amplitude.
-     - Post-script tests on a truncated sequence and on a wrong fundamental,
-       which must fail, and the planted fault failing spec:sfdr with a valid
-       fundamental.
+     - tests/test_sampler_fft.py (a truncated sequence, a NaN, a fundamental
+       just outside 1 dB in both senses and a garbled line fail), and the
+       planted fault tests/faults/inverted_mobility_ratio.patch in
+       ``signoff run``, which fails spec:sfdr_cold_mismatch with every
+       fundamental checked. spec:sfdr runs only at tt, where the faulted
+       sizing still passes (doc/sampling_branch.rst, section 7).
      - 2
    * - L3
      - Mismatch ran only at tt. At ss_cold a few mV of VTH mismatch moves the
@@ -116,7 +123,8 @@ design review.
      - major
      - The row sfdr_cold_mismatch runs ten fixed-seed samples at ss_cold, and
        a single side is sized to meet the settling target there.
-     - Sign-off of sfdr_cold_mismatch in each CI run.
+     - sfdr_cold_mismatch on the extracted branch, ten samples at ss_cold, in
+       each ``signoff run``.
      - 2
    * - L4
      - Cutting the non-overlap from 0.4 ns to 0.2 ns raises T/tau at ss_cold
@@ -159,9 +167,11 @@ design review.
      - The gates are bulk switched with the NMOS in an isolated p-well, sized
        from sweeps at ss_cold and at sf, -40 C. A clock booster of at most
        1.8 V is the next lever.
-     - The cell structure of R1 in step 1. sampler_sfdr at ss_cold and in the
-       sf, -40 C crossing, and sfdr_cold_mismatch, come with the sampling
-       branch.
+     - The cell structure of R1 in step 1. sampler_sfdr on the extracted
+       branch at ss_cold (``finsizer compare --extracted``) and
+       sfdr_cold_mismatch in ``signoff run``. The gate-width attempt of
+       doc/sampling_branch.rst, section 6, met the row without the clock
+       booster. The sf, -40 C crossing comes with the crossing study.
      - 1, SFDR in 2
    * - B4
      - A slew budget that used 2 pF gave 114 V/us and a measured slope of
@@ -372,11 +382,10 @@ distortion of the branch with the real references is not measured, because
 the input gate then tracks a step of up to 1 V from a reference instead of
 one of up to 0.25 V from VCM.
 
-The sampling branch is not built yet. The following rule applies to it.
 sampler_sfdr runs with refp = 1.25 V and refn = 0.25 V, once with d held at
 1 and once with d held at 0, and the sfdr and sfdr_cold_mismatch rows take
 the lower of the two figures. The check of the fundamental applies to both
-runs.
+runs (benches/sampler_sfdr.sp, benches/sampler_fft.py).
 
 2.6 Case 4, phase of clk and the DAC bit
 ----------------------------------------
@@ -422,11 +431,11 @@ bench of finding B2 measures the gap between F1d and F2d, but no check holds
 the order of F1 and F1d on which bottom-plate sampling relies. The case
 holds.
 
-The sampling branch, the clock generator and the integrator are not built
-yet. The following rules apply to them.
+sampler_sfdr runs at each corner with bench clocks whose delays and edges
+are those that the sizing predicts for clock_generator at that corner
+(doc/sampling_branch.rst, section 3). The clock generator and the
+integrator are not built yet. The following rules apply to them.
 
-- sampler_sfdr runs at each corner with bench clocks whose delays and edges
-  are those that the sizing predicts for clock_generator at that corner.
 - The clock_generator bench measures at each corner that the fall of F1d
   starts after the fall of F1 has ended, and that the fall of F2d1 and F2d2
   starts after the fall of F2 has ended.

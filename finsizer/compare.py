@@ -12,10 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from finsizer.errors import FinsizerError
+from finsizer.errors import FinsizerError, read_toml
 from finsizer.sizing_file import read_sizing
 
 CONFIG    = "signoff/first_integrator.toml"
+LIMITS    = "signoff/first_integrator.limits.toml"
 BENCH     = "tgate_ron"
 RUNS      = Path("build/signoff/first_integrator.sim.tgate_ron/spec/tgate_ron")
 BAND_PCT  = 15.0
@@ -178,6 +179,30 @@ def sfdr_agreement(sizing, simulated, held=SFDR_HELD, band=SFDR_BAND_DB):
     return rows
 
 
+def sfdr_limit(path=LIMITS):
+    """The least SFDR of the specification's sfdr row."""
+    rows = [row for row in read_toml(path, "no such limits file").get("spec", []) if row.get("name") == "sfdr"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise FinsizerError(f"{path}: no sfdr row with a min")
+    return float(rows[0]["min"])
+
+
+def hold_extracted(rows, extracted, limit):
+    """Adds the extracted SFDR to the rows; fails where a corner is missing or below the limit.
+
+    The sign-off runs the sfdr row only on its mismatch samples at tt, so
+    this check holds the extracted branch to the row at every corner."""
+    for row in rows:
+        if row["corner"] not in extracted:
+            raise FinsizerError(f"no extracted SFDR of the sampling branch at {row['corner']}")
+        row["extracted"] = extracted[row["corner"]]["sfdr_db"]
+    low = min(rows, key=lambda row: row["extracted"])
+    if low["extracted"] < limit:
+        raise FinsizerError(f"the extracted sampling branch gives {low['extracted']:.2f} dB of SFDR at "
+                            f"{low['corner']}, under the {limit:g} dB of the sfdr row")
+    return rows
+
+
 def junction_rows(simulated, limit=JUNCTION_MAX):
     """Per corner the largest forward current of any well junction, the highest well voltage, and the currents.
 
@@ -205,11 +230,13 @@ def junction_rows(simulated, limit=JUNCTION_MAX):
 
 def branch_report(sfdr, junctions, band=SFDR_BAND_DB):
     lines = [f"# Sampling branch: tracking model against sampler_sfdr on the schematic (band {band:g} dB)", "",
-             "| corner | predicted dB | schematic dB | error dB | held | within |", "|---|---|---|---|---|---|"]
+             "| corner | predicted dB | schematic dB | extracted dB | error dB | held | within |",
+             "|---|---|---|---|---|---|---|"]
     for row in sfdr:
         within = "" if row["within"] is None else ("yes" if row["within"] else "NO")
-        lines.append(f"| {row['corner']} | {row['predicted']:.1f} | {row['schematic']:.1f} | {row['error_db']:+.1f} | "
-                     f"{'yes' if row['held'] else 'no'} | {within} |")
+        extracted = "" if row.get("extracted") is None else f"{row['extracted']:.1f}"
+        lines.append(f"| {row['corner']} | {row['predicted']:.1f} | {row['schematic']:.1f} | {extracted} | "
+                     f"{row['error_db']:+.1f} | {'yes' if row['held'] else 'no'} | {within} |")
     lines += ["", "# Real references on the schematic (sampler_ref)", "",
               "| corner | largest forward junction | uA | highest well | mV | idd mean uA | idd peak uA | "
               "charge error % | differential % | linearity % |", "|---|---|---|---|---|---|---|---|---|---|"]
@@ -314,6 +341,8 @@ def main(arguments):
     folder = signoff_sim(SFDR_BENCH, schematic=True)
     sfdr = sfdr_agreement(sizing, read_figures(folder, ["sfdr_db", "sfdr_d1_db", "sfdr_d0_db"]))
     plot_spectra(folder, list(SFDR_HELD), out / "sfdr_spectra.png")
+    if arguments.extracted:
+        hold_extracted(sfdr, read_figures(signoff_sim(SFDR_BENCH, schematic=False), ["sfdr_db"]), sfdr_limit())
     ref = junction_rows(read_figures(signoff_sim(REF_BENCH, schematic=True),
                                      ["junction_*", "well_*", "idd_mean_ua", "idd_peak_ua", "charge_error_pct",
                                       "charge_error_diff_pct", "charge_linearity_pct"]))
@@ -321,6 +350,7 @@ def main(arguments):
     (out / "branch.md").write_text(branch_report(sfdr, ref))
     for row in sfdr:
         state = {None: "reported", True: "within the band", False: "OUTSIDE the band"}[row["within"]]
+        extracted = "" if row.get("extracted") is None else f", extracted {row['extracted']:.1f} dB"
         print(f"finsizer compare: SFDR at {row['corner']} predicted {row['predicted']:.1f} dB, schematic "
-              f"{row['schematic']:.1f} dB ({row['error_db']:+.1f} dB), {state}")
+              f"{row['schematic']:.1f} dB ({row['error_db']:+.1f} dB), {state}{extracted}")
     print(f"finsizer compare: no well junction at or above {JUNCTION_MAX:g} uA forward; report in {out / 'branch.md'}")

@@ -183,8 +183,8 @@ def branch_run():
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(reason="listed miss: the tracking model leaves out the bottom plate's "
-                                                      "junction capacitance and puts tt about 6 dB above the schematic",
+    pytest.param("tt", marks=pytest.mark.xfail(reason="listed miss: the tracking model puts tt about 6 dB above the "
+                                                      "schematic, and what sets the tt figure was not found",
                                                strict=False)),
     "ss_cold",
 ])
@@ -199,3 +199,27 @@ def test_real_references_at_every_corner():
     rows = branch_run()["ref"]
     assert {row["corner"] for row in rows} == {"tt", "ss_hot", "ss_cold", "ff_cold"}
     assert all(row["junction_ua"] < compare.JUNCTION_MAX for row in rows)
+
+
+@pytest.mark.parametrize("low", [69.99, 70.0])
+def test_extracted_sfdr_just_below_and_at_the_row(low):
+    found = compare.read_figures(CASES / "branch", SFDR)
+    rows = compare.sfdr_agreement(branch_sizing(100.0, 72.0), found)
+    extracted = {"tt": {"sfdr_db": 95.0}, "ss_cold": {"sfdr_db": low}}
+    if low < 70.0:
+        with pytest.raises(FinsizerError, match="69.99 dB of SFDR at ss_cold, under the 70 dB"):
+            compare.hold_extracted(rows, extracted, compare.sfdr_limit())
+    else:
+        held = {row["corner"]: row for row in compare.hold_extracted(rows, extracted, compare.sfdr_limit())}
+        assert held["ss_cold"]["extracted"] == 70.0
+
+
+def test_extracted_sfdr_missing_a_corner_fails():
+    rows = compare.sfdr_agreement(branch_sizing(100.0, 72.0), compare.read_figures(CASES / "branch", SFDR))
+    with pytest.raises(FinsizerError, match="no extracted SFDR of the sampling branch at ss_cold"):
+        compare.hold_extracted(rows, {"tt": {"sfdr_db": 95.0}}, 70.0)
+
+
+def test_extracted_sfdr_at_every_corner_of_the_run():
+    rows = branch_run()["sfdr"]
+    assert all(row["extracted"] >= compare.sfdr_limit() for row in rows)

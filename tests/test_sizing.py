@@ -29,6 +29,8 @@ class SquareLaw:
         VGS = np.asarray(VGS, dtype=float)
         if name == "vth":
             return np.full_like(VGS, self.v_th)
+        if name == "cgg":
+            return np.full_like(VGS, 8.5e-15 * self.W * L)
         if name == "id":
             overdrive = np.maximum(VGS - abs(self.v_th), 0.0)
             drain = np.minimum(VDS, overdrive)
@@ -182,7 +184,7 @@ def branch_setting(**sfdr):
     data["sfdr"].update(sfdr)
     tables = square_law_tables()
     timing = sizing.corner_timing(tables, data, [COLD])
-    switch = {"predicted_ohm": {"ss_cold": 50.0}}
+    switch = {"w": 20.0, "l": 0.35, "predicted_ohm": {"ss_cold": 50.0}}
     return data, tables, timing, switch
 
 
@@ -193,7 +195,7 @@ def test_widen_for_sfdr_takes_the_least_width_that_meets_the_target():
     assert figure >= 70.0
     narrower = sizing.gate_widths(data["tgate"], widths["w_n"] - widths["nf_n"] * data["tgate"]["width_step_um"], 4.0)
     assert narrower["w_n"] < widths["w_n"]
-    assert sampling_branch.predict(tables, data, COLD, narrower, 50.0, timing)["sfdr_db"] < 70.0
+    assert sampling_branch.predict(tables, data, COLD, narrower, switch, timing)["sfdr_db"] < 70.0
 
 
 def test_widen_for_sfdr_keeps_a_gate_that_already_meets_the_target():

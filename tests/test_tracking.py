@@ -48,6 +48,45 @@ def test_charges_hold_the_dac_constant_apart_from_the_tone():
     assert (found.max() - found.min()) / 2 == pytest.approx(2e-12 * 0.5, rel=1e-3)
 
 
+OPENING = tracking.Opening(conductance=0.02, vth=0.6, channel=80e-15, vdd=1.5, vcmi=0.45, fall=0.15e-9)
+
+
+def opened(ohm):
+    return tracking.Branch(volts=VOLTS, ohms=tuple([ohm] * len(VOLTS)), series=1 / (0.02 * 0.45), cs=2e-12,
+                           track=6.6e-9, opening=OPENING)
+
+
+def shift(ohm, side="p"):
+    """Voltage that F1's opening adds to each sample of one side."""
+    closed = branch([ohm] * len(VOLTS), series=1 / (0.02 * 0.45))
+    return tracking.sampled(opened(ohm), TONE, 1)[side] - tracking.sampled(closed, TONE, 1)[side]
+
+
+def test_opening_of_f1_shifts_every_sample_alike_through_a_constant_gate():
+    # The NMOS channel's electrons lower the top plate, so Cs holds more on
+    # both sides alike (the tone moves on by 1 % of it during the fall); the
+    # differential charge keeps no distortion.
+    for side in ("p", "n"):
+        found = shift(100.0, side)
+        assert np.all(found > 1e-3)
+        assert np.std(found) < 0.02 * np.mean(found)
+    assert tracking.predicted_sfdr(opened(100.0), TONE)[0] > 140.0
+
+
+def test_a_gate_of_higher_resistance_keeps_less_of_the_channel_charge():
+    # At most half of the channel charge, 0.5 x 80 fF x 0.45 V = 18 fC, reaches Cs
+    kept = [2e-12 * np.mean(shift(ohm)) for ohm in (10.0, 100.0, 1000.0)]
+    assert kept[0] > kept[1] > kept[2] > 0
+    assert kept[0] < 0.5 * 80e-15 * 0.45
+
+
+def test_f1_off_at_vcmi_fails():
+    with pytest.raises(FinsizerError, match="F1 is off"):
+        tracking.sampled(tracking.Branch(volts=VOLTS, ohms=tuple([100.0] * len(VOLTS)), series=100.0, cs=2e-12,
+                                         track=6.6e-9, opening=tracking.Opening(0.02, 1.1, 80e-15, 1.5, 0.45, 1e-10)),
+                         TONE, 1)
+
+
 # ---------------------------------------------------------------------------
 # SFDR of a sequence
 # ---------------------------------------------------------------------------

@@ -113,7 +113,7 @@ These test cases fail and stay in the suite as expected failures.
 | test | miss |
 |---|---|
 | tests/test_tables.py::test_table_agrees_with_operating_point, nfet and pfet, gds, linear | linear lookup gives gds 1.8 % (NMOS) and 1.4 % (PMOS) above a direct operating point at L = 0.5 um, VGS = 0.8125 V, VDS = 0.4125 V, VSB = 0.3 V (tt), outside the 1 % band; pchip lookup passes |
-| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model leaves out the bottom plate's junction capacitance and puts the SFDR at tt about 6 dB above sampler_sfdr on the schematic, outside the 5 dB band (doc/sampling_branch.rst gives the figures); ss_cold is within it |
+| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt about 6 dB above sampler_sfdr on the schematic, outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst gives the figures); ss_cold is within the band |
 
 ## Layout of the repository
 
