@@ -273,7 +273,7 @@ def plot_spectra(folder, corners, path):
         level = 20 * np.log10(np.maximum(amplitude, 1e-300) / amplitude[0])
         axis.bar(np.arange(1, len(level) + 1), level + 160, bottom=-160, width=0.6)
         axis.set_ylim(-160, 5)
-        axis.set_title(f"{corner}, d = 1")
+        axis.set_title(f"{corner}, d = 1, schematic")
         axis.set_xlabel("bin (1 MHz each)")
         axis.set_ylabel("dB against the tone")
         axis.grid(True, alpha=0.3)
