@@ -35,11 +35,13 @@ give as 6.06 at tt with 0.3 V of overdrive (259.99 uA/V^2 against
 The input gate must settle a 1 V bottom-plate step to -70 dB within the
 tracking phase of the slowest clock. Equation 14 of the same paper
 (section 4.4) gives 6.59 ns for delays and edges 1.5 times the typical ones
-(0.45 ns delay, 0.225 ns edges, 0.1 ns gap). With Cs = 2 pF and 60 ohm
-reserved for the top-plate switch F1, the highest on-resistance from 0.25 V
-to 1.25 V must stay below 348.7 ohm at every corner. The reference gate must
-stay below 150 ohm at refn = 0.25 V and refp = 1.25 V at every corner. Both
-gates are sized with a margin of 1.1 on these limits.
+(0.45 ns delay, 0.225 ns edges, 0.1 ns gap). With Cs = 2 pF and the
+250 ohm of the top-plate switch F1, the highest on-resistance from 0.25 V
+to 1.25 V must stay below 158.7 ohm at every corner. The input gate is then
+widened until the tracking model of the sampling branch predicts its SFDR
+target (doc/sampling_branch.rst), which sets its width. The reference gate
+must stay below 150 ohm at refn = 0.25 V and refp = 1.25 V at every corner.
+Both gates are sized with a margin of 1.1 on these limits.
 
 2. Ports
 ========
@@ -89,18 +91,18 @@ the total width over all fingers, and every length is 0.35 um.
      - MNB, MPB, MNR, MPR
      - area (um^2)
    * - tgate_in
-     - 14.25, 3
-     - 86.4, 18
+     - 47.5, 10
+     - 290.0, 58
      - 1.0, 1
-     - 388.8 (12.67 x 30.68 um)
+     - 681.6 (15.87 x 42.95 um)
    * - tgate_ref
      - 21.5, 5
      - 130.95, 27
      - 1.0, 1
      - 462.0 (15.23 x 30.34 um)
 
-The input gate is set by ss_cold, where the NMOS and the PMOS both have
-little overdrive near 0.7 V. The reference gate is set by ss_hot at refn,
+The input gate is set by the SFDR target at ss_cold, where the NMOS and
+the PMOS both have little overdrive near 0.7 V. The reference gate is set by ss_hot at refn,
 where only the NMOS conducts.
 
 4. On-resistance
@@ -111,8 +113,9 @@ The on-resistance was predicted by equation 10 and simulated in ngspice with
 on the netlists that signoff extracts from the layouts. The next table gives
 the highest value over 0.25 V to 1.25 V and the values at 0.25 V, 0.75 V and
 1.25 V, as predicted, schematic and extracted figures in ohm. All figures come
-from one run of ``make doc`` (``finsizer compare --extracted``, report in
-build/compare/ron.md) on 22 December 2026.
+from the run of ``make test`` in the CI script on a clean clone
+(``finsizer compare --extracted``, report in build/compare/ron.md) on
+22 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -126,28 +129,28 @@ build/compare/ron.md) on 22 December 2026.
      - at 1.25 V
    * - tgate_in
      - tt
-     - 157.6 / 164.4 / 157.6
-     - 141 / 149 / 140
-     - 141 / 145 / 142
-     - 74 / 80 / 74
+     - 47.2 / 49.3 / 47.3
+     - 42 / 45 / 42
+     - 42 / 43 / 42
+     - 22 / 24 / 22
    * - tgate_in
      - ss_hot
-     - 227.6 / 230.4 / 225.0
-     - 204 / 210 / 201
-     - 191 / 194 / 191
-     - 90 / 96 / 91
+     - 68.3 / 69.1 / 67.5
+     - 61 / 63 / 60
+     - 57 / 58 / 57
+     - 27 / 28 / 27
    * - tgate_in
      - ss_cold
-     - 313.8 / 310.9 / 312.0
-     - 126 / 136 / 127
-     - 300 / 297 / 298
-     - 77 / 82 / 77
+     - 93.8 / 93.2 / 93.6
+     - 38 / 41 / 38
+     - 90 / 89 / 89
+     - 23 / 24 / 23
    * - tgate_in
      - ff_cold
-     - 105.3 / 113.0 / 105.4
-     - 91 / 101 / 91
-     - 100 / 105 / 101
-     - 59 / 64 / 59
+     - 31.5 / 33.9 / 31.6
+     - 27 / 30 / 27
+     - 30 / 31 / 30
+     - 17 / 19 / 17
    * - tgate_ref
      - tt
      - 104.3 / 109.6 / 105.0
@@ -176,7 +179,7 @@ build/compare/ron.md) on 22 December 2026.
 Every one of the 328 points (two cells, four corners, 41 levels) lies within
 the 15 % band of the plan between prediction and schematic. The largest
 difference is -10.3 % (tgate_ref, ff_cold). The extracted netlist lies within
-8.2 % of the prediction at every point. The schematic reads up to 10.8 %
+7.5 % of the prediction at every point. The schematic reads up to 10.8 %
 above the extracted netlist where one device carries the current, because the
 kit's symbol gives each device source and drain squares (nrd = nrs = 0.29/W),
 which the table sweeps and the extraction do not carry. A single check of one NMOS
@@ -184,8 +187,9 @@ which the table sweeps and the extraction do not carry. A single check of one NM
 those squares and 94.6 ohm without.
 
 The sign-off run (``signoff run signoff/first_integrator.toml``) holds the
-extracted gates to the project's rows at every corner. It gave 311.95 ohm
-for tgate_in_ron (ss_cold, limit 348 ohm) and 134.42 ohm for tgate_ref_ron
+extracted gates to the project's rows at every corner. The run of the CI
+script on a clean clone on 22 December 2026 gave 93.621 ohm for
+tgate_in_ron (ss_cold, limit 158 ohm) and 134.42 ohm for tgate_ref_ron
 (ss_hot, limit 150 ohm).
 
 .. figure:: tgate_ron.png
@@ -207,7 +211,7 @@ MPR. MNR sits in its own vss ring in the substrate, and MP with MPB in an
 n-well ring tapped to nw at the top. Terminals a and b run on met2, en and
 enb on met3, and vdd and vss on met1. Both cells pass signoff drc (the
 KLayout deck and Magic's full rules), lvs and pex. The extracted wiring
-capacitance is 102.9 fF for tgate_in and 129.4 fF for tgate_ref.
+capacitance is 219.2 fF for tgate_in and 129.4 fF for tgate_ref (same run).
 
 6. Device tables
 ================

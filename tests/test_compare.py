@@ -183,8 +183,8 @@ def branch_run():
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(reason="listed miss: the tracking model puts tt about 6 dB above the "
-                                                      "schematic, and what sets the tt figure was not found",
+    pytest.param("tt", marks=pytest.mark.xfail(reason="listed miss: the tracking model puts tt 6 dB to 10 dB above "
+                                                      "the schematic, and what sets the tt figure was not found",
                                                strict=False)),
     "ss_cold",
 ])

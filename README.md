@@ -89,9 +89,14 @@ benches/sampler_fft.py, which refuses a run without exactly 64 samples after
 the lead-in, with a NaN, or with a fundamental more than 1 dB from Cs times
 the tone.
 
+The sign-off runs the sfdr row only on its ten mismatch samples at tt, so
+`finsizer compare --extracted` holds the extracted branch to the row's
+70 dB at every corner, and signoff/pending names the gap.
+
 The planted fault tests/faults/inverted_mobility_ratio.patch inverts
 equation 11 in a copy of the project, whose `make layouts` re-sizes and
-redraws the branch; spec:sfdr must then fail.
+redraws the branch. The faulted branch still reaches 72 dB at tt, so the
+fault entry names spec:sfdr_cold_mismatch, which it fails by about 6 dB.
 
 ## Sign-off
 
@@ -113,7 +118,7 @@ These test cases fail and stay in the suite as expected failures.
 | test | miss |
 |---|---|
 | tests/test_tables.py::test_table_agrees_with_operating_point, nfet and pfet, gds, linear | linear lookup gives gds 1.8 % (NMOS) and 1.4 % (PMOS) above a direct operating point at L = 0.5 um, VGS = 0.8125 V, VDS = 0.4125 V, VSB = 0.3 V (tt), outside the 1 % band; pchip lookup passes |
-| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt about 6 dB above sampler_sfdr on the schematic, outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst gives the figures); ss_cold is within the band |
+| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 10.3 dB above sampler_sfdr on the schematic (6.4 dB with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
 
 ## Layout of the repository
 
