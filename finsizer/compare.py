@@ -18,7 +18,6 @@ from finsizer.sizing_file import read_sizing
 CONFIG    = "signoff/first_integrator.toml"
 LIMITS    = "signoff/first_integrator.limits.toml"
 BENCH     = "tgate_ron"
-RUNS      = Path("build/signoff/first_integrator.sim.tgate_ron/spec/tgate_ron")
 BAND_PCT  = 15.0
 FIGURE    = re.compile(r"^\s*ron_(in|ref)_(\d+)\s*=\s*(\S+)\s*$", re.M)
 CELLS     = {"in": "tgate_in", "ref": "tgate_ref"}
@@ -35,13 +34,11 @@ FIGURE_LINE  = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 # Simulation
 # ---------------------------------------------------------------------------
 
-def signoff_sim(bench, schematic, corners=None):
+def signoff_sim(bench, schematic):
     """Run one bench through signoff sim, at the nominal corners; returns the folder of its runs."""
     if shutil.which("signoff") is None:
         raise FinsizerError("signoff is not on PATH")
     command = ["signoff", "sim", CONFIG, bench, "--samples", "0"] + (["--schematic"] if schematic else [])
-    if corners:
-        command += ["--corner", ",".join(corners)]
     print(f"finsizer compare: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
@@ -52,8 +49,7 @@ def signoff_sim(bench, schematic, corners=None):
 
 def simulate(schematic):
     """Run the on-resistance bench at every corner through signoff sim."""
-    signoff_sim(BENCH, schematic)
-    return read_runs(RUNS)
+    return read_runs(signoff_sim(BENCH, schematic))
 
 
 def read_runs(folder):
@@ -130,6 +126,11 @@ def report(rows, band=BAND_PCT):
 # Sampling branch
 # ---------------------------------------------------------------------------
 
+def named(name, wanted):
+    """A figure's name against a wanted name, which may end in * for a prefix."""
+    return name == wanted or (wanted.endswith("*") and name.startswith(wanted[:-1]))
+
+
 def read_figures(folder, names, log="command.log"):
     """{corner: {name: value}} from each corner's log of a command bench; every name must be there."""
     folder = Path(folder)
@@ -143,8 +144,7 @@ def read_figures(folder, names, log="command.log"):
             raise FinsizerError(f"{path}: missing")
         values = {}
         for name, value in FIGURE_LINE.findall(path.read_text(errors="replace")):
-            if names and not any(name == wanted or (wanted.endswith("*") and name.startswith(wanted[:-1]))
-                                 for wanted in names):
+            if not any(named(name, wanted) for wanted in names):
                 continue
             try:
                 values[name] = float(value)
@@ -153,7 +153,7 @@ def read_figures(folder, names, log="command.log"):
             if not math.isfinite(values[name]):
                 raise FinsizerError(f"{path}: {name} = {value!r} is not a finite number")
         for wanted in names:
-            if not any(name == wanted or (wanted.endswith("*") and name.startswith(wanted[:-1])) for name in values):
+            if not any(named(name, wanted) for name in values):
                 raise FinsizerError(f"{path}: no figure {wanted}")
         found[corner] = values
     return found

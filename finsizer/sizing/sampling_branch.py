@@ -5,7 +5,8 @@
 import math
 
 from finsizer import equations, tracking
-from finsizer.sizing.common import METHOD, NMOS, PMOS, SizingFailure, channel_terms, fingers, ron_curve, ron_plain
+from finsizer.sizing.common import (METHOD, NMOS, PMOS, SizingFailure, channel_terms, fingers, ron_curve, ron_plain,
+                                    signal_points)
 from finsizer.sizing.tgate import gate_widths
 
 PORTS = ["inp", "inn", "refp", "refn", "vcmi", "sump", "sumn", "f1", "f1b", "f1d", "f1db",
@@ -104,8 +105,7 @@ def tone_of(design):
 def branch_model(tables, design, corner, widths, switch, timing):
     """The tracking model of the input gate and F1 at one corner."""
     levels, gate = design["levels"], design["tgate"]
-    volts = [round(levels["signal_lo"] + k * levels["step_v"], 6)
-             for k in range(round((levels["signal_hi"] - levels["signal_lo"]) / levels["step_v"]) + 1)]
+    volts = signal_points(levels)
     ohms = ron_curve(tables, corner.name, corner.vdd, widths["w_n"], widths["w_p"], gate["length_um"], volts)
     track = (timing["period_ns"] / 2 - timing["corners"][corner.name]["t_nol_ns"]) * 1e-9
     return tracking.Branch(volts=tuple(volts), ohms=tuple(ohms), series=switch["predicted_ohm"][corner.name],
