@@ -479,8 +479,9 @@ clocks, then the gates of each side lie from the axis outwards (XR2, XR1,
 XIN), then the met3 bus of the bottom plates, the two MIM units of each
 side with their top plates upwards, the met4 bus of the top plates, F1 and
 F2, and met3 lines with f1, f1b, f2, f2b, vcmi, sump and sumn. The cell is
-126.66 x 102.58 um (12993 um^2) and passes signoff drc (the KLayout deck and Magic's full rules),
-lvs and pex. The extracted wiring capacitance is 1640 fF.
+126.66 x 102.58 um (12993 um^2). In the sign-off run of the CI script on a
+clean clone on 22 December 2026 it passes drc (the KLayout deck and Magic's
+full rules), lvs and pex, with 1640 fF of extracted wiring capacitance.
 
 .. figure:: sampling_branch_layout.png
 
