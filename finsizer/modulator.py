@@ -22,8 +22,7 @@ HARMONICS    = (2, 3, 4, 5)
 DC_BINS      = 2                  # DC and its upper Hann side bin
 TONE_WINDOW  = 1.0                # dB, output tone against input tone
 STEP_MARGIN  = 1e-9               # V, rounding allowed past the largest step
-NEWTON_LOOPS = 50
-NEWTON_CLOSE = 1e-13              # V
+GRID_STEP    = 1e-4               # V, widest step of the table of e(v)
 LN10_20      = math.log(10.0) / 20.0
 
 
@@ -237,56 +236,81 @@ class Settling:
 
 
 class FiniteGain:
-    """First-integrator update with the DC gain A(vout) of a curve.
+    """First-integrator update with the small-signal DC gain A(vout) of a curve.
 
-    The summing node sits at -vout/A(vout), with A read from the curve at that
-    output, linearly interpolated in dB against vout. Charge conservation at
-    the summing node from the end of one integrating phase to the next, with
-    r = Cs/Ci and e(v) = v/A(v), gives
+    The curve gives A = dvout/dvid at each output, linearly interpolated in dB
+    against vout. The differential input that holds the output at v is then
+
+        e(v) = integral from 0 to v of dv'/A(v')
+
+    and the summing node sits at -e(vout). Charge conservation at the summing
+    node from the end of one integrating phase to the next, with r = Cs/Ci, gives
 
         vout[n+1] + (1 + r) e(vout[n+1]) = vout[n] + e(vout[n]) + r (vin[n] - dac[n])
 
-    which is solved for vout[n+1] by Newton's method. For a constant A this is
-    the leaky integrator vout[n+1] = ((1 + 1/A) vout[n] + r (vin - dac)) / (1 + (1 + r)/A).
-    An output outside the curve fails, because the integrator would clip there.
+    For a constant A, e(v) = v/A and this is the leaky integrator
+    vout[n+1] = ((1 + 1/A) vout[n] + r (vin - dac)) / (1 + (1 + r)/A).
+
+    e is tabulated once on a grid no coarser than GRID_STEP that holds every
+    point of the curve and 0 V, and is linear between the nodes. Within a
+    segment 1/A is exponential in v, so each node value is the exact integral.
+    The left side of the update then rises with vout, piecewise linearly, and
+    its inverse on the same grid solves the update directly. The curve must
+    hold 0 V, where e starts. An output outside the curve fails, because the
+    integrator would clip there.
     """
 
     def __init__(self, curve, ratio):
-        self.path   = curve.path
-        self.vout   = [float(value) for value in curve.vout]
-        self.db     = [float(value) for value in curve.gain_db]
-        self.slopes = [(self.db[k + 1] - self.db[k]) / (self.vout[k + 1] - self.vout[k]) for k in range(len(self.vout) - 1)]
-        self.factor = 1.0 + ratio
+        self.path = curve.path
+        vout      = np.asarray(curve.vout, dtype=float)
+        gain_db   = np.asarray(curve.gain_db, dtype=float)
+        self.low  = float(vout[0])
+        self.high = float(vout[-1])
+        if not self.low <= 0.0 <= self.high:
+            raise FinsizerError(f"{self.path}: the gain curve spans {self.low:+.6f} V to {self.high:+.6f} V and does "
+                                f"not hold 0 V, where the input error e(v) starts")
+
+        # grid
+        points = np.union1d(vout, [0.0])
+        pieces = [np.linspace(a, b, max(1, math.ceil((b - a) / GRID_STEP)) + 1)[:-1]
+                  for a, b in zip(points[:-1], points[1:])]
+        grid   = np.concatenate(pieces + [points[-1:]])
+
+        # exact integral of 1/A over each grid step
+        db      = np.interp(grid, vout, gain_db)
+        widths  = np.diff(grid)
+        rates   = np.diff(db) / widths * LN10_20
+        product = rates * widths
+        flat    = product == 0.0
+        shapes  = np.where(flat, 1.0, -np.expm1(-product) / np.where(flat, 1.0, product))
+        areas   = np.exp(-db[:-1] * LN10_20) * widths * shapes
+        error   = np.concatenate([[0.0], np.cumsum(areas)])
+        error  -= error[np.searchsorted(grid, 0.0)]
+
+        self.grid   = grid.tolist()
+        self.errors = error.tolist()
+        self.total  = (grid + (1.0 + ratio) * error).tolist()
 
     def inside(self, value, clock):
-        if not self.vout[0] <= value <= self.vout[-1]:
+        if not self.low <= value <= self.high:
             raise FinsizerError(f"{self.path}: the first integrator reaches {value:+.6f} V at clock {clock}, outside the "
-                                f"gain curve's {self.vout[0]:+.6f} V to {self.vout[-1]:+.6f} V, where it would clip")
+                                f"gain curve's {self.low:+.6f} V to {self.high:+.6f} V, where it would clip")
 
     def error(self, value):
-        """e(v) and de/dv; the end segments are extended while Newton's method searches."""
-        k = min(max(bisect_right(self.vout, value) - 1, 0), len(self.slopes) - 1)
-        slope   = self.slopes[k]
-        inverse = math.exp(-(self.db[k] + slope * (value - self.vout[k])) * LN10_20)
-        return value * inverse, inverse * (1.0 - value * slope * LN10_20)
+        """e(v), extended linearly past the ends of the curve."""
+        return linear(self.grid, self.errors, value)
 
     def update(self, old, step, clock):
-        target = old + self.error(old)[0] + step
-        value  = target
-        try:
-            for _ in range(NEWTON_LOOPS):
-                error, slope = self.error(value)
-                derivative   = 1.0 + self.factor * slope
-                if not derivative > 0:
-                    break
-                change = (value + self.factor * error - target) / derivative
-                value -= change
-                if abs(change) < NEWTON_CLOSE:
-                    self.inside(value, clock)
-                    return value
-        except OverflowError:
-            pass
-        raise FinsizerError(f"{self.path}: the finite-gain update from {old:+.6f} V does not converge at clock {clock}")
+        target = old + self.error(old) + step
+        value  = linear(self.total, self.grid, target)
+        self.inside(value, clock)
+        return value
+
+
+def linear(xs, ys, x):
+    """Piecewise-linear ys(x) over rising xs, the end segments extended."""
+    k = min(max(bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
 
 
 # ---------------------------------------------------------------------------
@@ -328,8 +352,6 @@ def run(options, vin=None, table=None, curve=None):
 
     settling = Settling(table) if table is not None else None
     gain     = FiniteGain(curve, ratio) if curve is not None else None
-    if gain is not None:
-        gain.inside(0.0, 0)
 
     integrator_1 = 0.0
     integrator_2 = 0.0

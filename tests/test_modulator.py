@@ -219,23 +219,61 @@ def test_finite_gain_update_by_hand():
     assert gain.update(0.2, 0.3, 1) == pytest.approx(0.502 / 1.015, abs=1e-12)
 
 
+def integral(curve, value, count=200001):
+    """e(value) of a curve by the trapezoidal rule, independent of FiniteGain."""
+    points  = np.linspace(0.0, value, count)
+    inverse = 10 ** (-np.interp(points, curve.vout, curve.gain_db) / 20)
+    return float(np.sum((inverse[1:] + inverse[:-1]) / 2 * np.diff(points)))
+
+
 @pytest.mark.parametrize("old, step", [(0.3, 0.45), (-0.8, 0.75), (0.1, -0.7)])
 def test_finite_gain_keeps_the_charge(old, step):
     curve = read_gain_curve(CASES / "gain_falling.txt")
-
-    def error(value):
-        return value / 10 ** (np.interp(value, curve.vout, curve.gain_db) / 20)
-
-    new = FiniteGain(curve, 0.5).update(old, step, 1)
-    assert new + 1.5 * error(new) == pytest.approx(old + error(old) + step, abs=1e-12)
+    new   = FiniteGain(curve, 0.5).update(old, step, 1)
+    assert new + 1.5 * integral(curve, new) == pytest.approx(old + integral(curve, old) + step, abs=2e-9)
 
 
-def test_update_without_a_single_solution_fails():
-    # A gain that rises from -40 dB to 0 dB over 0.1 V makes e(v) fall there,
-    # and the update has no single solution.
+# 60 dB to 0.5 V and 40 dB beyond, the step made by two points 1 uV apart,
+# which add at most 1e-8 V. The dB-linear curve from 60 dB at 0 V to 40 dB at
+# 1 V has 1/A = 10^(v - 3) and e(v) = (10^v - 1) / (1000 ln 10).
+STEP_CURVE  = GainCurve(Path("two_steps"), np.array([-1.0, 0.0, 0.5, 0.500001, 1.0]),
+                        np.array([60.0, 60.0, 60.0, 40.0, 40.0]))
+SLOPE_CURVE = GainCurve(Path("slope"), np.array([0.0, 1.0]), np.array([60.0, 40.0]))
+
+
+@pytest.mark.parametrize("curve, value, expected", [
+    (STEP_CURVE,   1.0,  0.5 / 1000 + 0.5 / 100),
+    (STEP_CURVE,   0.75, 0.5 / 1000 + 0.25 / 100),
+    (STEP_CURVE,   0.25, 0.25 / 1000),
+    (STEP_CURVE,  -1.0, -1.0 / 1000),
+    (SLOPE_CURVE,  1.0,  9.0 / (1000 * math.log(10))),
+    (SLOPE_CURVE,  0.5,  (10 ** 0.5 - 1) / (1000 * math.log(10))),
+])
+def test_input_error_is_the_integral_of_1_over_a(curve, value, expected):
+    assert FiniteGain(curve, 0.5).error(value) == pytest.approx(expected, rel=1e-4)
+
+
+def test_gain_below_one_has_a_single_solution():
+    # From -40 dB at 0 V to 0 dB at 0.1 V, 1/A = 100 x 10^(-20 v) and
+    # e(v) = 5 (1 - 10^(-20 v)) / ln 10, which rises, so the update solves.
+    # 1/A changes by 0.5 % across one 0.1 mV step of the table of e here,
+    # which leaves an error of about 6e-6 V.
     curve = GainCurve(Path("steep"), np.array([0.0, 0.1]), np.array([-40.0, 0.0]))
-    with pytest.raises(FinsizerError, match="steep: the finite-gain update from \\+0.000000 V does not converge at clock 3"):
-        FiniteGain(curve, 0.5).update(0.0, 0.05, 3)
+    new   = FiniteGain(curve, 0.5).update(0.0, 0.05, 3)
+    error = 5 * (1 - 10 ** (-20 * new)) / math.log(10)
+    assert 0.05 / 151 < new < 0.05 / 140
+    assert new + 1.5 * error == pytest.approx(0.05, abs=1e-5)
+
+
+@pytest.mark.parametrize("high", [0.0, -1e-6])
+def test_curve_must_hold_zero(high):
+    curve = GainCurve(Path("negative"), np.array([-1.0, high]), np.array([40.0, 40.0]))
+    if high == 0.0:
+        assert FiniteGain(curve, 0.5).error(-0.5) == pytest.approx(-0.005, rel=1e-12)
+        return
+    with pytest.raises(FinsizerError, match=r"negative: the gain curve spans -1.000000 V to -0.000001 V and does not "
+                                            r"hold 0 V"):
+        FiniteGain(curve, 0.5)
 
 
 def test_first_steps_with_fraction_and_gain():
@@ -352,6 +390,8 @@ def test_start_dependent_fraction_changes_the_sfdr():
     assert abs(step_only.sfdr_db - by_start.sfdr_db) > 1.0
 
 
+@pytest.mark.xfail(strict=True, reason="with e(v) the integral of 1/A, the falling curve gives SNDR 90.3 dB and HD3 "
+                   "100.2 dB, against 90.2 dB and 100.7 dB of the ideal loop")
 def test_falling_gain_costs_more_than_flat(ideal):
     found = loop(curve=read_gain_curve(CASES / "gain_falling.txt"))
     assert ideal.sndr_db - found.sndr_db > 5.0
@@ -359,8 +399,9 @@ def test_falling_gain_costs_more_than_flat(ideal):
 
 
 # The figures of "finsizer architecture", section 3.5.
-@pytest.mark.xfail(strict=True, reason="the falling curve gives SNDR 79.6 dB and HD3 92.5 dB, against the "
-                   "75 dB and 81 dB of the architecture, section 3.5 (ideal loop 90.2 dB and 100.7 dB)")
+@pytest.mark.xfail(strict=True, reason="with e(v) the integral of 1/A, the falling curve gives SNDR 90.3 dB and "
+                   "HD3 100.2 dB, against the 75 dB and 81 dB of the architecture, section 3.5 (ideal loop 90.2 dB "
+                   "and 100.7 dB)")
 def test_falling_gain_meets_the_plan():
     found = loop(curve=read_gain_curve(CASES / "gain_falling.txt"))
     assert found.sndr_db == pytest.approx(75.0, abs=3.0)
