@@ -1,0 +1,47 @@
+ota_noise
+* ---------------------------------------------------------------------------
+* ota_noise.sp   Input-referred noise from 1 kHz to 200 kHz
+* ---------------------------------------------------------------------------
+
+* The deck is the setup of ota_dc at 0 V. Above 1 Hz the servo's loop gain
+* is below 1e-6 times the OTA's gain, so the gain from Vac to the output is
+* the OTA's open-loop gain, and the noise is referred to its differential
+* input.
+
+.param vcmi   = 0.45
+.param vcm    = 0.70
+.param acm    = 30
+.param fservo = 1e-6
+
+* supplies, common modes and bias
+Vdd  vdd  0 {vdd}
+Vss  vss  0 0
+Vcmi vcmi 0 {vcmi}
+Vcm  vcm  0 {vcm}
+Iref 0 iref dc 10u
+
+* common-mode loop
+Bcm vcmfb 0 V = v(cmfb_bias) + acm * ((v(outp) + v(outn)) / 2 - v(vcm))
+
+* DC servo of the differential output, and the AC drive in its path
+Vtarget target 0 dc 0
+Bservo  0 servo I = v(target) - v(outp, outn)
+Cservo  servo 0 {1 / (6.283185307179586 * fservo)}
+Vac     drive servo dc 0 ac 1
+Binp    inp 0 V = v(vcmi) + v(drive) / 2
+Binn    inn 0 V = v(vcmi) - v(drive) / 2
+
+Xota inp inn outp outn vcmfb cmfb_bias iref vdd vss fc_ota
+Clp  outp 0 2p
+Cln  outn 0 2p
+
+.control
+* A linear sweep ends on 200 kHz, where a decade sweep stops short of it.
+* ngspice integrates the input-referred total through the output noise and
+* the gain, which here falls above the OTA's first pole; steps of 100 Hz
+* keep that error below 0.02 %.
+noise v(outp, outn) vac lin 1991 1k 200k
+let noise_uvrms = 1e6 * inoise_total
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end
