@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from finsizer.errors import FinsizerError
-from finsizer.tables import AXES, DEVICES, QUANTITIES, table_path
+from finsizer.tables import AXES, DEVICES, QUANTITIES, listed_finger, table_path
 
 RATIOS = {
     "gm/id":  ("gm", "id"),
@@ -31,7 +31,7 @@ ROUNDING = 12
 # ---------------------------------------------------------------------------
 
 class Table:
-    """One device at one corner, values per table width W."""
+    """One device at one corner and finger width, values per finger of width W."""
 
     def __init__(self, path, axes, arrays, scalars):
         self.path          = Path(path)
@@ -156,14 +156,19 @@ class Table:
 # Files
 # ---------------------------------------------------------------------------
 
-def load_table(folder, device, corner):
-    """The table of one device (name in the kit) at one named corner."""
+def load_table(folder, device, corner, finger):
+    """The table of one device (name in the kit) at one named corner and finger width (um)."""
     if device not in DEVICES:
         raise FinsizerError(f"unknown device {device!r}; known: {', '.join(DEVICES)}")
-    path = table_path(folder, device, corner)
+    finger = listed_finger(finger)
+    path   = table_path(folder, device, corner, finger)
     if not path.is_file():
         raise FinsizerError(f"{path}: no such table; run 'finsizer tables' first")
-    return Table.load(path)
+    table = Table.load(path)
+    if (table.W, table.nf) != (finger, 1):
+        raise FinsizerError(f"{path}: table swept at W = {table.W:g} um, nf = {table.nf}, "
+                            f"expected one finger of {finger:g} um")
+    return table
 
 
 def scale_to_width(value, table_W, W):
@@ -175,15 +180,15 @@ def scale_to_width(value, table_W, W):
 # Plot
 # ---------------------------------------------------------------------------
 
-def plot_gmid(folder, out_png, corner="tt"):
-    """gm/ID against ID/W and gm/gds against gm/ID, both devices, each L."""
+def plot_gmid(folder, out_png, corner="tt", finger=4.0):
+    """gm/ID against ID/W and gm/gds against gm/ID, both devices, each L, one finger width."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, panels = pyplot.subplots(2, 2, figsize=(10, 8), constrained_layout=True)
     for row, device in enumerate(DEVICES):
-        table = load_table(folder, device, corner)
+        table = load_table(folder, device, corner, finger)
         VDS   = round(table.vdd / 2 / 0.025) * 0.025
         VGS   = table.axes["VGS"][table.axes["VGS"] >= 0.1]
         kind  = "NMOS" if table.polarity == "n" else "PMOS"
@@ -195,7 +200,7 @@ def plot_gmid(folder, out_png, corner="tt"):
             panels[row, 1].plot(gm_id, gm_gds, label=f"L = {L:g} um")
 
         # labels
-        condition = f"{kind} {device}, {corner}, |VDS| = {VDS:g} V, VSB = 0"
+        condition = f"{kind} {device}, {corner}, finger {table.W:g} um, |VDS| = {VDS:g} V, VSB = 0"
         panels[row, 0].set(xlabel="ID/W (A/um)", ylabel="gm/ID (1/V)", title=condition)
         panels[row, 1].set(xlabel="gm/ID (1/V)", ylabel="gm/gds", title=condition)
         for panel in panels[row]:

@@ -2,10 +2,11 @@
 # tables.py   gm/ID tables swept in ngspice
 # ---------------------------------------------------------------------------
 
+import math
 import sys
 import time
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +19,19 @@ from finsizer.errors import FinsizerError
 # Grid
 # ---------------------------------------------------------------------------
 
-FORMAT  = 1
-WIDTH   = 5.0
-FINGERS = 1
+FORMAT = 2
+
+# The kit's models are binned by finger width W/nf (ngspice's hsa
+# behaviour), so a table holds only for fingers of the bin it was swept in.
+# In the combined library the bins of nfet_01v8_lvt change at 1, 3, 5 and
+# 7 um and those of pfet_01v8_lvt at 0.55, 1, 3, 5 and 7 um, at every
+# length of the grid. Each width below sits at least 0.3 um inside one bin
+# of both devices, and each is swept as a single finger. Note that at the
+# ss and ff corners the kit also shifts V_TH by an amount that scales with
+# the total W and W L of an instance, which a table of one finger does not
+# hold (up to 10 mV for six fingers of 1.3 um at ss_cold).
+FINGER_WIDTHS = (1.3, 4.0)
+FINGER_MATCH  = 1e-9      # um
 
 LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
 VGS_START, VGS_STOP, VGS_STEP = 0.0, 1.6, 0.025
@@ -63,8 +74,25 @@ def sweep_settings():
                      [VSB_START, VSB_STOP, VSB_STEP]])
 
 
-def table_path(folder, device, corner_name):
-    return Path(folder) / f"{device}_{corner_name}.npz"
+def listed_finger(finger):
+    """The tabulated finger width equal to finger (um), or an error naming the list."""
+    try:
+        value = float(finger)
+    except (TypeError, ValueError):
+        value = math.nan
+    for listed in FINGER_WIDTHS:
+        if abs(value - listed) <= FINGER_MATCH:
+            return listed
+    raise FinsizerError(f"finger width {finger!r} um is not a tabulated finger width; "
+                        f"the tables hold {', '.join(f'{w:g}' for w in FINGER_WIDTHS)} um")
+
+
+def width_tag(finger):
+    return "w" + f"{listed_finger(finger):.1f}".replace(".", "p")
+
+
+def table_path(folder, device, corner_name, finger):
+    return Path(folder) / f"{device}_{corner_name}_{width_tag(finger)}.npz"
 
 
 # ---------------------------------------------------------------------------
@@ -75,22 +103,22 @@ def vector(device, quantity):
     return f"@m.xm1.m{device}[{quantity}]"
 
 
-def device_card(device, length, width=WIDTH, fingers=FINGERS):
-    return f"Xm1 d g 0 b {device} l={length:g} w={width:g} nf={fingers}"
+def device_card(device, length, finger):
+    return f"Xm1 d g 0 b {device} l={length:g} w={finger:g} nf=1"
 
 
-def sweep_deck(device, corner, length):
-    """Deck of one (device, corner, L) run, one DC sweep and raw file per VSB."""
+def sweep_deck(device, corner, length, finger):
+    """Deck of one (device, corner, L, finger) run, one DC sweep and raw file per VSB."""
     sign  = 1.0 if DEVICES[device] == "n" else -1.0
     saves = " ".join(["v(d)", "v(g)", "v(b)", "i(vd)"] + [vector(device, q) for q in QUANTITIES if q != "id"])
     lines = [
-        f"* finsizer table sweep {device} {corner.name} L={length:g}",
+        f"* finsizer table sweep {device} {corner.name} L={length:g} W={finger:g}",
         *ngspice.model_lines(corner.process),
         f".temp {corner.temp:g}",
         "Vd d 0 0",
         "Vg g 0 0",
         "Vb b 0 0",
-        device_card(device, length),
+        device_card(device, length, finger),
         ".control",
         "set filetype=ascii",
         f"save {saves}",
@@ -114,7 +142,7 @@ def operating_point_deck(corner, points):
             f"Vd{index} d{index} 0 {sign * point.VDS:.9g}",
             f"Vg{index} g{index} 0 {sign * point.VGS:.9g}",
             f"Vb{index} b{index} 0 {-sign * point.VSB:.9g}",
-            f"Xm{index} d{index} g{index} 0 b{index} {point.device} l={point.L:g} w={point.W:g} nf={FINGERS}",
+            f"Xm{index} d{index} g{index} 0 b{index} {point.device} l={point.L:g} w={point.W:.9g} nf={point.nf}",
         ]
         saves.append(f"i(vd{index})")
         saves += [f"@m.xm{index}.m{point.device}[{q}]" for q in QUANTITIES if q != "id"]
@@ -189,10 +217,11 @@ class Sweep:
     device: str
     corner: object
     length: float
+    finger: float
 
     @property
     def name(self):
-        return f"{self.device}_{self.corner.name}_L{self.length:g}"
+        return f"{self.device}_{self.corner.name}_{width_tag(self.finger)}_L{self.length:g}"
 
 
 def collect(sweep, folder):
@@ -221,22 +250,23 @@ def collect(sweep, folder):
     return data
 
 
-def build(corners, out, jobs=None, devices=tuple(DEVICES)):
-    """Sweep every device at every corner and write one table each."""
+def build(corners, out, jobs=None, devices=tuple(DEVICES), fingers=FINGER_WIDTHS):
+    """Sweep every device at every corner and finger width and write one table each."""
     out    = Path(out)
     runs   = out / "runs"
-    sweeps = [Sweep(device, corner, length) for device in devices for corner in corners for length in LENGTHS]
-    work   = [ngspice.Run(sweep.name, runs / sweep.name, sweep_deck(sweep.device, sweep.corner, sweep.length),
+    tables = [(device, corner, finger) for device in devices for corner in corners for finger in fingers]
+    sweeps = [Sweep(device, corner, length, finger) for device, corner, finger in tables for length in LENGTHS]
+    work   = [ngspice.Run(sweep.name, runs / sweep.name,
+                          sweep_deck(sweep.device, sweep.corner, sweep.length, sweep.finger),
                           collect=collector(sweep)) for sweep in sweeps]
 
     start   = time.monotonic()
     results = ngspice.run_all(work, workers=jobs, label="tables")
     paths   = []
-    for device in devices:
-        for corner in corners:
-            parts  = [results[Sweep(device, corner, length).name] for length in LENGTHS]
-            arrays = {q: np.stack([part[q] for part in parts]) for q in QUANTITIES}
-            paths.append(save(out, device, corner, grid(), arrays))
+    for device, corner, finger in tables:
+        parts  = [results[Sweep(device, corner, length, finger).name] for length in LENGTHS]
+        arrays = {q: np.stack([part[q] for part in parts]) for q in QUANTITIES}
+        paths.append(save(out, device, corner, finger, grid(), arrays))
 
     print(f"tables: {len(work)} ngspice runs and {len(paths)} tables in {time.monotonic() - start:.0f} s",
           file=sys.stderr)
@@ -254,8 +284,8 @@ def collector(sweep):
     return finish
 
 
-def save(out, device, corner, axes, arrays):
-    path = table_path(out, device, corner.name)
+def save(out, device, corner, finger, axes, arrays):
+    path = table_path(out, device, corner.name, finger)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial.npz")
     np.savez(partial,
@@ -263,7 +293,7 @@ def save(out, device, corner, axes, arrays):
              corner=np.array(corner.name), process=np.array(corner.process),
              vdd=np.array(corner.vdd), temp=np.array(corner.temp),
              library=np.array(str(ngspice.model_library())),
-             W=np.array(WIDTH), nf=np.array(FINGERS), sweep=sweep_settings(),
+             W=np.array(listed_finger(finger)), nf=np.array(1), sweep=sweep_settings(),
              quantities=np.array(QUANTITIES), units=np.array([f"{k}={v}" for k, v in UNITS.items()]),
              **axes, **arrays)
     partial.replace(path)
@@ -275,11 +305,11 @@ def save(out, device, corner, axes, arrays):
 # Completeness
 # ---------------------------------------------------------------------------
 
-def current(path, corner):
-    """True when a table file exists and matches the grid and the corner."""
+def current(path, corner, finger):
+    """True when a table file exists and matches the grid, the corner and the finger width."""
     try:
         with np.load(path, allow_pickle=False) as archive:
-            if int(archive["format"]) != FORMAT or float(archive["W"]) != WIDTH:
+            if int(archive["format"]) != FORMAT or float(archive["W"]) != finger or int(archive["nf"]) != 1:
                 return False
             if not np.array_equal(archive["sweep"], sweep_settings()):
                 return False
@@ -296,11 +326,11 @@ def current(path, corner):
 def ensure(limits, out, jobs=None):
     """Build the tables unless every one is already current."""
     corners = read_corners(limits)
-    missing = [(device, corner) for device in DEVICES for corner in corners
-               if not current(table_path(out, device, corner.name), corner)]
-    if missing:
+    wanted  = [(device, corner, finger) for device in DEVICES for corner in corners for finger in FINGER_WIDTHS]
+    if not all(current(table_path(out, device, corner.name, finger), corner, finger)
+               for device, corner, finger in wanted):
         build(corners, out, jobs)
-    return [table_path(out, device, corner.name) for device in DEVICES for corner in corners]
+    return [table_path(out, device, corner.name, finger) for device, corner, finger in wanted]
 
 
 # ---------------------------------------------------------------------------
@@ -314,14 +344,21 @@ class Point:
     VGS:    float
     VDS:    float
     VSB:    float = 0.0
-    W:      float = WIDTH
+    finger: float = field(kw_only=True)
+    nf:     int   = 1
+
+    @property
+    def W(self):
+        return self.finger * self.nf
 
 
 def operating_points(corner, points, folder):
-    """Direct ngspice .op of each point in one run, in table convention."""
+    """Direct ngspice .op of each point in one run, in table convention (whole device, all fingers)."""
     for point in points:
         if point.device not in DEVICES:
             raise FinsizerError(f"unknown device {point.device!r}; known: {', '.join(DEVICES)}")
+        if isinstance(point.nf, bool) or not isinstance(point.nf, int) or point.nf < 1:
+            raise FinsizerError(f"finger count nf = {point.nf!r} of {point.device} is not a whole number of 1 or more")
     ngspice.run(ngspice.Run("op", Path(folder), operating_point_deck(corner, points)))
     path    = Path(folder) / "op.raw"
     vectors = read_raw(path)

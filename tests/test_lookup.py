@@ -124,7 +124,7 @@ def test_out_of_grid_in_an_array_names_the_value(small):
 
 
 def test_out_of_grid_on_a_built_table(built):
-    table = load_table(built, PFET, "ss_cold")
+    table = load_table(built, PFET, "ss_cold", 4.0)
     with pytest.raises(FinsizerError, match=r"VSB = 1.45 V is outside the swept range 0 to 1.4 V"):
         table.lookup("vth", L=0.5, VGS=1.0, VDS=0.5, VSB=1.45)
     with pytest.raises(FinsizerError, match=r"L = 0.3 um is outside the swept range 0.35 to 2 um"):
@@ -171,20 +171,48 @@ def test_array_of_wrong_shape_fails(tmp_path):
 
 
 def test_load_table_names_the_file(tmp_path):
-    with pytest.raises(FinsizerError, match=rf"{NFET}_slow.npz: no such table"):
-        load_table(tmp_path, NFET, "slow")
+    with pytest.raises(FinsizerError, match=rf"{NFET}_slow_w4p0.npz: no such table"):
+        load_table(tmp_path, NFET, "slow", 4.0)
     with pytest.raises(FinsizerError, match=r"unknown device 'nfet'"):
-        load_table(tmp_path, "nfet", "tt")
+        load_table(tmp_path, "nfet", "tt", 4.0)
+
+
+def test_table_of_another_width_under_a_listed_name_fails(tmp_path):
+    write_small(tmp_path / f"{NFET}_tt_w4p0.npz")
+    with pytest.raises(FinsizerError, match=rf"{NFET}_tt_w4p0.npz: table swept at W = 5 um, nf = 1, "
+                                            r"expected one finger of 4 um"):
+        load_table(tmp_path, NFET, "tt", 4.0)
+
+
+# ---------------------------------------------------------------------------
+# Finger widths of the built tables
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("finger", [1.3, 4.0])
+def test_lookup_at_each_listed_finger_width(built, finger):
+    table = load_table(built, NFET, "tt", finger)
+    assert (table.W, table.nf) == (finger, 1)
+    assert table.lookup("id/w", L=0.5, VGS=0.8, VDS=0.6) == pytest.approx(table.lookup("id", L=0.5, VGS=0.8, VDS=0.6)
+                                                                          / finger)
+
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+@pytest.mark.parametrize("finger", [5.0, 4.05])
+def test_lookup_at_an_unlisted_finger_width_fails(built, device, finger):
+    with pytest.raises(FinsizerError) as error:
+        load_table(built, device, "tt", finger)
+    assert f"finger width {finger} um is not a tabulated finger width; the tables hold 1.3, 4 um" in str(error.value)
 
 
 # ---------------------------------------------------------------------------
 # Built tables at high source-bulk voltage
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("finger", [1.3, 4.0])
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_cold"])
 @pytest.mark.parametrize("device", [NFET, PFET])
-def test_body_bias_lookups_are_plausible(built, device, corner):
-    table = load_table(built, device, corner)
+def test_body_bias_lookups_are_plausible(built, device, corner, finger):
+    table = load_table(built, device, corner, finger)
     bias  = {"L": 0.5, "VGS": 1.4, "VDS": 0.8}
     vth   = [table.lookup("vth", VSB=VSB, **bias) for VSB in (0.0, 1.0, 1.33)]
     assert 0.25 < vth[0] < vth[1] < vth[2] < 1.2

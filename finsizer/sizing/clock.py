@@ -6,6 +6,7 @@ from finsizer import equations
 from finsizer.sizing.common import METHOD, NMOS, PMOS
 
 DRIVE_LENGTH = 0.35       # um, the shortest length of the tables
+DRIVE_FINGER = 4.0        # um, a finger width of the tables
 
 
 def tracking_time(design):
@@ -24,7 +25,7 @@ def drive_factor(tables, corner, reference):
     NMOS and the PMOS sets the factor, because a phase needs both edges.
     """
     def delay(model, entry):
-        table = tables(model, entry.name)
+        table = tables(model, entry.name, DRIVE_FINGER)
         on = abs(float(table.lookup("id", L=DRIVE_LENGTH, VGS=entry.vdd, VDS=entry.vdd, VSB=0.0, method=METHOD)))
         return entry.vdd / on
 

@@ -49,31 +49,31 @@ def channel_terms(table, length, v_gs, v_sb=0.0):
     return mu_cox, v_th
 
 
-def mobility_ratio(tables, corner, length, overdrive):
+def mobility_ratio(tables, corner, finger, length, overdrive):
     """mu_n Cox and mu_p Cox from the tables at equal overdrive, V_DS = 0, V_SB = 0."""
     mobility = {}
     for model in (NMOS, PMOS):
-        table = tables(model, corner)
+        table = tables(model, corner, finger)
         v_th = abs(table.lookup("vth", L=length, VGS=0.8, VDS=0.0, VSB=0.0, method=METHOD))
         v_th = abs(table.lookup("vth", L=length, VGS=v_th + overdrive, VDS=0.0, VSB=0.0, method=METHOD))
         mobility[model] = float(channel_terms(table, length, v_th + overdrive)[0][0])
     return mobility[NMOS], mobility[PMOS]
 
 
-def ron_curve(tables, corner, vdd, w_n, w_p, length, voltages):
+def ron_curve(tables, corner, vdd, finger, w_n, w_p, length, voltages):
     """Equation 10 over the signal range for a bulk-switched gate (V_SB = 0)."""
     voltages = np.asarray(voltages, dtype=float)
-    mu_n_cox, v_thn = channel_terms(tables(NMOS, corner), length, vdd - voltages)
-    mu_p_cox, v_thp = channel_terms(tables(PMOS, corner), length, voltages)
+    mu_n_cox, v_thn = channel_terms(tables(NMOS, corner, finger), length, vdd - voltages)
+    mu_p_cox, v_thp = channel_terms(tables(PMOS, corner, finger), length, voltages)
     return [equations.r_on_cmos(mu_n_cox[k], w_n / length, vdd - v, v_thn[k],
                                 mu_p_cox[k], w_p / length, v, v_thp[k])
             for k, v in enumerate(voltages)]
 
 
-def ron_plain(tables, corner, vdd, w_n, w_p, length, level):
+def ron_plain(tables, corner, vdd, finger, w_n, w_p, length, level):
     """Equation 10 for a switch whose bulks sit at the rails, at one terminal level."""
-    mu_n_cox, v_thn = channel_terms(tables(NMOS, corner), length, [vdd - level], v_sb=level)
-    mu_p_cox, v_thp = channel_terms(tables(PMOS, corner), length, [level], v_sb=vdd - level)
+    mu_n_cox, v_thn = channel_terms(tables(NMOS, corner, finger), length, [vdd - level], v_sb=level)
+    mu_p_cox, v_thp = channel_terms(tables(PMOS, corner, finger), length, [level], v_sb=vdd - level)
     return equations.r_on_cmos(mu_n_cox[0], w_n / length, vdd - level, v_thn[0],
                                mu_p_cox[0], w_p / length, level, v_thp[0])
 
@@ -82,11 +82,13 @@ def ron_plain(tables, corner, vdd, w_n, w_p, length, level):
 # Fingers and levels
 # ---------------------------------------------------------------------------
 
-def fingers(width, finger_max, step, up=True):
-    """Finger count and total width, every finger a multiple of step."""
-    count = max(1, math.ceil(width / finger_max - 1e-9))
-    rounding = math.ceil if up else math.floor
-    finger = rounding(width / count / step + (-1e-9 if up else 1e-9)) * step
+def fingers(width, finger, up=True):
+    """Whole fingers of one tabulated width for a total width, rounded up or down, at least one."""
+    if up:
+        count = math.ceil(width / finger - 1e-9)
+    else:
+        count = math.floor(width / finger + 1e-9)
+    count = max(1, count)
     return count, round(count * finger, 6)
 
 

@@ -14,14 +14,15 @@ from finsizer.sizing import sampling_branch
 from finsizer.sizing.clock import corner_timing, tracking_time
 from finsizer.sizing.common import SizingFailure, mobility_ratio, ron_curve, signal_points
 from finsizer.sizing.tgate import size_gate, tgate_cell
+from finsizer.tables import listed_finger
 
 REQUIRED = {
     "clock":      ("frequency_mhz", "delay_ns", "edge_ns", "gap_ns"),
     "levels":     ("vcm", "vcmi", "refp", "refn", "signal_lo", "signal_hi", "step_v"),
     "capacitors": ("cs_pf", "ci_pf", "unit_pf", "mim_ff_per_um2", "mim_grow_um"),
-    "tgate":      ("settle_db", "ref_ohm_max", "mobility_corner", "mobility_vov", "length_um", "finger_max_um",
-                   "width_step_um", "width_max_um", "margin"),
-    "top_switch": ("f1_ohm_max", "f2_ohm_max", "length_um", "finger_max_um", "width_step_um", "width_max_um", "margin"),
+    "tgate":      ("settle_db", "ref_ohm_max", "mobility_corner", "mobility_vov", "length_um", "finger_um",
+                   "width_max_um", "margin"),
+    "top_switch": ("f1_ohm_max", "f2_ohm_max", "length_um", "finger_um", "width_max_um", "margin"),
     "sfdr":       ("corner", "min_db"),
     "tone":       ("frequency_mhz", "amplitude_v", "lead_in", "samples"),
 }
@@ -44,6 +45,11 @@ def read_design(path):
             if (table, key) not in NAMES and (isinstance(value, bool) or not isinstance(value, (int, float))
                                               or not math.isfinite(value) or value < 0):
                 raise FinsizerError(f"{path}: [{table}] {key} = {value!r} is not a positive number")
+    for table in ("tgate", "top_switch"):
+        try:
+            design[table]["finger_um"] = listed_finger(design[table]["finger_um"])
+        except FinsizerError as error:
+            raise FinsizerError(f"{path}: [{table}] {error}") from None
     for key in ("delay_ns", "edge_ns"):
         if design["clock"].get("sizing_corner", {}).get(key) is None:
             raise FinsizerError(f"{path}: [clock.sizing_corner] {key} is missing")
@@ -77,11 +83,11 @@ def size_design(design, tables, corners):
     for table, key in sorted(NAMES):
         if design[table][key] not in by_name:
             raise FinsizerError(f"[{table}] {key} = {design[table][key]!r} is not a corner of the specification")
-    length = gate["length_um"]
+    length, finger = gate["length_um"], gate["finger_um"]
     misses = []
 
     # equation 11
-    mu_n_cox, mu_p_cox = mobility_ratio(tables, gate["mobility_corner"], length, gate["mobility_vov"])
+    mu_n_cox, mu_p_cox = mobility_ratio(tables, gate["mobility_corner"], finger, length, gate["mobility_vov"])
     ratio = equations.pmos_to_nmos_ratio(mu_n_cox, mu_p_cox)
 
     # top-plate switches, clock timing and the settling target of the input gate
@@ -111,7 +117,7 @@ def size_design(design, tables, corners):
         "generated_by": "finsizer size",
         "inputs": {
             "mobility": {"corner": gate["mobility_corner"], "overdrive_v": gate["mobility_vov"], "length_um": length,
-                         "mu_n_cox": mu_n_cox, "mu_p_cox": mu_p_cox, "ratio": ratio},
+                         "finger_um": finger, "mu_n_cox": mu_n_cox, "mu_p_cox": mu_p_cox, "ratio": ratio},
             "tracking_ns": t_track * 1e9,
             "tau_ns": tau * 1e9,
         },
@@ -125,13 +131,13 @@ def size_design(design, tables, corners):
     for cell, widths, target, worst, points in (("tgate_in", widths_in, target_in, worst_in, voltages),
                                                 ("tgate_ref", widths_ref, target_ref, worst_ref, ends)):
         entry = tgate_cell(widths, design)
-        highest = max((max(ron_curve(tables, corner.name, corner.vdd, widths["w_n"], widths["w_p"], length, points)),
-                        corner.name) for corner in corners)
+        highest = max((max(ron_curve(tables, corner.name, corner.vdd, finger, widths["w_n"], widths["w_p"], length,
+                                     points)), corner.name) for corner in corners)
         entry["target"] = {"corner": worst or highest[1], "volts": points, "ron_max_ohm": target,
                            "margin": gate["margin"], "predicted_ohm": highest[0], "met": worst is not None}
         entry["predicted"] = {}
         for corner in corners:
-            curve = ron_curve(tables, corner.name, corner.vdd, widths["w_n"], widths["w_p"], length, voltages)
+            curve = ron_curve(tables, corner.name, corner.vdd, finger, widths["w_n"], widths["w_p"], length, voltages)
             entry["predicted"][corner.name] = {"v": voltages,
                                                "ron_ohm": [round(r, 3) if math.isfinite(r) else None for r in curve]}
         result["cells"][cell] = entry
@@ -163,10 +169,10 @@ def main(arguments):
     corners = read_corners(design.get("limits", "signoff/first_integrator.limits.toml"))
     cache = {}
 
-    def tables(model, corner):
-        if (model, corner) not in cache:
-            cache[model, corner] = load_table(arguments.tables, f"sky130_fd_pr__{model}", corner)
-        return cache[model, corner]
+    def tables(model, corner, finger):
+        if (model, corner, finger) not in cache:
+            cache[model, corner, finger] = load_table(arguments.tables, f"sky130_fd_pr__{model}", corner, finger)
+        return cache[model, corner, finger]
 
     result = size_design(design, tables, corners)
     out = Path(arguments.out)

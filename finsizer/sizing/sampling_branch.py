@@ -43,31 +43,31 @@ def size_top_switch(tables, design, corners, ohm_max):
     nearly off at VCMI; equation 13 keeps it for the charge-injection balance.
     """
     switch, vcmi = design["top_switch"], design["levels"]["vcmi"]
-    length, probe = switch["length_um"], 10.0
+    length, finger, probe = switch["length_um"], switch["finger_um"], 10.0
     w_p_of = lambda w_n: equations.top_switch_pmos_width(w_n, length, length)
     worst, worst_corner = 0.0, None
     for corner in corners:
-        ohm = ron_plain(tables, corner.name, corner.vdd, probe, w_p_of(probe), length, vcmi)
+        ohm = ron_plain(tables, corner.name, corner.vdd, finger, probe, w_p_of(probe), length, vcmi)
         if math.isinf(ohm):
             raise SizingFailure(f"the top-plate switch is off at VCMI = {vcmi} V at {corner.name}", best=None)
         if ohm > worst:
             worst, worst_corner = ohm, corner
 
-    nf, width = fingers(probe * worst * switch["margin"] / ohm_max, switch["finger_max_um"],
-                        switch["width_step_um"])
+    nf, width = fingers(probe * worst * switch["margin"] / ohm_max, finger)
     if width > switch["width_max_um"]:
         raise SizingFailure(f"the top-plate switch needs {width} um for {ohm_max} ohm at "
                             f"{worst_corner.name}, more than width_max_um = {switch['width_max_um']} um",
                             best={"w": width, "nf": nf})
-    predicted = {corner.name: ron_plain(tables, corner.name, corner.vdd, width, w_p_of(width), length, vcmi)
+    predicted = {corner.name: ron_plain(tables, corner.name, corner.vdd, finger, width, w_p_of(width), length, vcmi)
                  for corner in corners}
-    return {"w": width, "nf": nf, "l": length, "corner": worst_corner.name, "predicted_ohm": predicted}
+    return {"w": width, "nf": nf, "l": length, "finger": finger, "corner": worst_corner.name,
+            "predicted_ohm": predicted}
 
 
 def opening(tables, design, corner, switch, timing):
     """F1's NMOS as it opens at one corner: conductance per volt, V_TH and gate capacitance at VCMI."""
     vcmi, length, width = design["levels"]["vcmi"], switch["l"], switch["w"]
-    table = tables(NMOS, corner.name)
+    table = tables(NMOS, corner.name, switch["finger"])
     mu_cox, v_th = channel_terms(table, length, [corner.vdd - vcmi], v_sb=vcmi)
     gate = float(table.lookup("cgg", L=length, VGS=corner.vdd - vcmi, VDS=0.0, VSB=vcmi, method=METHOD))
     return tracking.Opening(conductance=float(mu_cox[0]) * width / length, vth=float(v_th[0]),
@@ -106,7 +106,8 @@ def branch_model(tables, design, corner, widths, switch, timing):
     """The tracking model of the input gate and F1 at one corner."""
     levels, gate = design["levels"], design["tgate"]
     volts = signal_points(levels)
-    ohms = ron_curve(tables, corner.name, corner.vdd, widths["w_n"], widths["w_p"], gate["length_um"], volts)
+    ohms = ron_curve(tables, corner.name, corner.vdd, gate["finger_um"], widths["w_n"], widths["w_p"],
+                     gate["length_um"], volts)
     track = (timing["period_ns"] / 2 - timing["corners"][corner.name]["t_nol_ns"]) * 1e-9
     return tracking.Branch(volts=tuple(volts), ohms=tuple(ohms), series=switch["predicted_ohm"][corner.name],
                            cs=design["capacitors"]["cs_pf"] * 1e-12, track=track,
@@ -122,41 +123,46 @@ def predict(tables, design, corner, widths, switch, timing):
 
 
 def widen_for_sfdr(tables, design, corners, ratio, widths, switch, timing):
-    """The least input-gate width, at or above widths, whose predicted SFDR meets the target.
+    """The least input gate, at or above widths, whose predicted SFDR meets the target.
 
-    The predicted SFDR rises with width, so the NMOS width is bisected on the
-    finger grid between the given gate and the width limit.
+    The predicted SFDR rises with width, so the NMOS finger count is bisected
+    between the given gate and the largest gate within the width limit, and
+    the PMOS follows by equation 11 in whole fingers.
     """
     gate, target = design["tgate"], design["sfdr"]
     corner = next((entry for entry in corners if entry.name == target["corner"]), None)
 
-    def figure(w_n, up=True):
-        trial = gate_widths(gate, w_n, ratio, up)
+    def figure(count):
+        trial = gate_widths(gate, count * gate["finger_um"], ratio)
         return trial, predict(tables, design, corner, trial, switch, timing)["sfdr_db"]
 
-    low, low_figure = widths["w_n"], figure(widths["w_n"])[1]
+    def fits(count):
+        trial = gate_widths(gate, count * gate["finger_um"], ratio)
+        return max(trial["w_n"], trial["w_p"]) <= gate["width_max_um"]
+
+    low = widths["nf_n"]
+    low_figure = figure(low)[1]
     if low_figure >= target["min_db"]:
         return widths, low_figure
-    high = gate["width_max_um"] / max(1.0, ratio)
-    best, high_figure = figure(high, up=False)
-    if high_figure < target["min_db"]:
+
+    # the largest gate within the width limit
+    high = max(low, math.floor(gate["width_max_um"] / gate["finger_um"] / max(1.0, ratio) + 1e-9))
+    while high > low and not fits(high):
+        high -= 1
+    best, high_figure = figure(high)
+    if high == low or high_figure < target["min_db"]:
         best["sfdr_db"] = high_figure
         raise SizingFailure(f"{target['min_db']} dB of predicted SFDR at {target['corner']} needs more than "
                             f"width_max_um = {gate['width_max_um']} um (best {high_figure:.1f} dB)", best=best)
-    while high - low > gate["width_step_um"]:
-        middle = (low + high) / 2
+
+    # whole NMOS fingers
+    while high - low > 1:
+        middle = (low + high) // 2
         if figure(middle)[1] >= target["min_db"]:
             high = middle
         else:
             low = middle
-
-    # the last step on the finger grid
-    chosen, chosen_figure = figure(high)
-    while True:
-        trial, trial_figure = figure(chosen["w_n"] - chosen["nf_n"] * gate["width_step_um"])
-        if trial["w_n"] >= chosen["w_n"] or trial_figure < target["min_db"]:
-            return chosen, chosen_figure
-        chosen, chosen_figure = trial, trial_figure
+    return figure(high)
 
 
 # ---------------------------------------------------------------------------
