@@ -5,16 +5,18 @@
 from pathlib import Path
 
 from finsizer.errors import FinsizerError
-from finsizer.layout import sampling_branch, tgate
+from finsizer.layout import fc_ota, sampling_branch, tgate
 from finsizer.layout.drawing import LATCHUP, check_latchup, db, draw_devices
+from finsizer.layout.placement import check_placement, write_placement
 from finsizer.layout.tgate import BAND_WIDTH, CELLS, GATE_TRUNK, PORTS, cell_devices, cell_rows, split
 from finsizer.sizing_file import read_sizing
 
 BRANCH = sampling_branch.NAME
-KNOWN  = CELLS + (BRANCH,)
+OTA    = fc_ota.NAME
+KNOWN  = CELLS + (BRANCH, OTA)
 
-__all__ = ["BAND_WIDTH", "BRANCH", "CELLS", "GATE_TRUNK", "KNOWN", "LATCHUP", "PORTS", "cell_devices", "cell_rows",
-           "check_latchup", "main", "split"]
+__all__ = ["BAND_WIDTH", "BRANCH", "CELLS", "GATE_TRUNK", "KNOWN", "LATCHUP", "OTA", "PORTS", "cell_devices",
+           "cell_rows", "check_latchup", "main", "split"]
 
 
 def main(arguments):
@@ -43,6 +45,10 @@ def main(arguments):
     if BRANCH in names:
         branch = sampling_branch.plan(path, data)
         wanted.update(branch.wanted)
+    ota = None
+    if OTA in names:
+        ota = fc_ota.plan(path, data)
+        wanted.update(ota.wanted)
 
     out = Path(arguments.out)
     paths = draw_devices(wanted, out.parent / "devices")
@@ -51,8 +57,11 @@ def main(arguments):
     for name in names:
         layout = db.Layout()
         layout.dbu = 0.001
+        placement = None
         if name in CELLS:
             _, size, _ = tgate.draw(layout, name, *gates[name], paths)
+        elif name == OTA:
+            _, size, placement = fc_ota.draw(layout, ota, paths)
         else:
             drawn = {}
             for cell, (devices, rows) in gates.items():
@@ -62,3 +71,12 @@ def main(arguments):
         target = out / f"{name}.gds"
         layout.write(str(target))
         print(f"finsizer layout: {target} ({size[0]:.2f} x {size[1]:.2f} um)")
+
+        # the input pair's common centroid and dummies, as placed
+        if placement is not None:
+            found = out / f"{name}.placement.json"
+            write_placement(found, name, placement)
+            dx, dy = check_placement(found, fc_ota.INPUTS, fc_ota.DUMMY)
+            dx, dy = (round(value * 1000, 1) + 0.0 for value in (dx, dy))
+            print(f"finsizer layout: {found} ({len(placement)} rows of the pair, inn centroid {dx:+.1f}, {dy:+.1f} nm "
+                  f"from inp)")

@@ -489,3 +489,174 @@ def check_latchup(name, inner):
     if min(inner.width(), inner.height()) / 2 > LATCHUP:
         raise FinsizerError(f"{name}: a tapped area of {inner.width() / 1000:g} x {inner.height() / 1000:g} um "
                             f"leaves diffusion more than {LATCHUP / 1000:g} um from its tap ring")
+
+
+# ---------------------------------------------------------------------------
+# Rows of units wired by tracks
+# ---------------------------------------------------------------------------
+
+TRACK         = 400      # met2 track, wide enough for via1 and via2
+TRACK_SPACE   = 200
+TRACK_WIDE    = 800      # widest track over a diffusion
+CHANNEL_GAP   = 200      # device content to a channel of tracks below it
+EDGE          = 200      # track beyond its last via
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One device cell of a row; even strips carry source, odd strips drain."""
+    device: str
+    cell:   str
+    source: str
+    drain:  str
+    gate:   str
+
+
+@dataclass
+class Band:
+    """Track spans of a row, relative to the top of its diffusion."""
+    channel: dict        # net: (low, high) over the diffusion, or below it when over is False
+    gates:   dict        # net: (low, high) above the gate contacts
+    over:    bool
+    bottom:  int
+    top:     int
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+
+def nets_of(units):
+    """Channel and gate nets of some units, in the order of their first use."""
+    channel, gates = [], []
+    for unit in units:
+        for net in (unit.source, unit.drain):
+            if net not in channel:
+                channel.append(net)
+        if unit.gate not in gates:
+            gates.append(unit.gate)
+    return channel, gates
+
+
+def stacked_tracks(nets, start, step):
+    return {net: (start + i * step, start + i * step + TRACK) if step > 0 else
+            (start + i * step - TRACK, start + i * step) for i, net in enumerate(nets)}
+
+
+def band(prints, units, wide=()):
+    """Where the tracks of a row of units lie, for every net that the units use.
+
+    Tracks of the nets in wide may take up to TRACK_WIDE over the diffusion; the others keep to TRACK."""
+    found = [prints[unit.cell] for unit in units]
+    channel, gates = nets_of(units)
+    low = max(strip.bottom - item.diff.top for item in found for strip in item.strips)
+    high = min(strip.top - item.diff.top for item in found for strip in item.strips)
+    content_low = min(item.content.bottom - item.diff.top for item in found)
+
+    # channel tracks spread over the diffusion where they fit, else stacked below the content
+    count = len(channel)
+    width = min(TRACK_WIDE, ((high - low - (count - 1) * TRACK_SPACE) // count) // GRID * GRID)
+    over = width >= TRACK
+    if over:
+        step = (high - low - width) // max(1, count - 1) // GRID * GRID if count > 1 else 0
+        start = high - width if count > 1 else snap((low + high - width) // 2)
+        spans = {net: (start - i * step, start - i * step + (width if net in wide else TRACK))
+                 for i, net in enumerate(channel)}
+        bottom = content_low
+    else:
+        spans = stacked_tracks(channel, content_low - CHANNEL_GAP, -(TRACK + TRACK_SPACE))
+        bottom = min(span[0] for span in spans.values())
+
+    # gate tracks from the lowest gate contact up
+    start = max(pad.bottom - item.diff.top for item in found for pad in item.above)
+    gate_spans = stacked_tracks(gates, start, TRACK + TRACK_SPACE)
+    top = max([item.content.top - item.diff.top for item in found] + [span[1] for span in gate_spans.values()])
+    return Band(spans, gate_spans, over, bottom, top)
+
+
+def row_width(prints, cells):
+    return sum(prints[cell].content.width() for cell in cells) + SIDE_SPACE * (len(cells) - 1)
+
+
+def place_row(canvas, prints, units, x, diff_top):
+    """Units side by side from x with their diffusion tops at diff_top; returns their placed footprints."""
+    placed = []
+    for unit in units:
+        placed.append(place(canvas, prints[unit.cell], x, diff_top))
+        x = placed[-1].content.right + SIDE_SPACE
+    return placed
+
+
+def wire_row(canvas, units, placed, shape, diff_top):
+    """Strips and gates of a placed row onto its tracks; returns [(net, low, high, right end)] of the tracks."""
+    ends = {}
+
+    def reach(net, span, x):
+        low, high = span[0] + diff_top, span[1] + diff_top
+        ends[net, low] = (low, high, max(ends.get((net, low), (0, 0, x))[2], x + EDGE))
+        return low, high
+
+    for unit, row in zip(units, placed):
+        strips_on_met1(canvas, row)
+        for index, strip in enumerate(row.strips):
+            net = unit.drain if index % 2 else unit.source
+            x = strip.center().x
+            low, high = reach(net, shape.channel[net], x)
+            if not shape.over:
+                canvas.rect("met1", x - STRIP // 2, low, x + STRIP // 2, strip.bottom)
+            canvas.cuts("via1", VIA1, VIA1_PITCH, x - 75, low + VIA1_ENCLOSE, x + 75, high - VIA1_ENCLOSE)
+
+        # one met1 block over the gate contacts of the unit, up to its track
+        left = min(pad.left for pad in row.above)
+        right = max(pad.right for pad in row.above)
+        bottom = min(pad.bottom for pad in row.above)
+        low, high = reach(unit.gate, shape.gates[unit.gate], right)
+        canvas.rect("met1", left, bottom, right, high)
+        canvas.cuts("via1", VIA1, VIA1_PITCH, left + VIA1_ENCLOSE, low + VIA1_ENCLOSE, right - VIA1_ENCLOSE,
+                    high - VIA1_ENCLOSE)
+    return [(net, *span) for (net, _), span in ends.items()]
+
+
+# ---------------------------------------------------------------------------
+# Tap ladders and trunks
+# ---------------------------------------------------------------------------
+
+def ladder(canvas, kind, left, right, levels):
+    """A tap ring around x = left to right with a rung at each of levels (bottoms of the rungs, rising).
+
+    Returns the met1 band (low, high) of each rung."""
+    bands = []
+    for y in levels:
+        canvas.tap_strip(kind, left - TAP, y, right + TAP)
+        bands.append((y + INSET, y + TAP - INSET))
+    for low, high in zip(levels, levels[1:]):
+        b, t = low + TAP, high
+        for x0 in (left - TAP, right):
+            x1 = x0 + TAP
+            canvas.rect("tap", x0, b, x1, t)
+            canvas.rect(kind + "sdm", x0 - IMPLANT, b, x1 + IMPLANT, t)
+            canvas.rect("li", x0 + INSET, b - INSET, x1 - INSET, t + INSET)
+            canvas.rect("met1", x0 + INSET, b - INSET, x1 - INSET, t + INSET)
+            if t - b >= LICON + 2 * 170:
+                canvas.cuts("licon", LICON, LICON_PITCH, x0 + 120, b + 170, x1 - 120, t - 170)
+            if t - b >= MCON + 2 * 200:
+                canvas.cuts("mcon", MCON, MCON_PITCH, x0 + 120, b + 200, x1 - 120, t - 200)
+    return bands
+
+
+def trunk_joins(canvas, trunk, joins):
+    """A vertical met3 trunk (left, right) over every join, with the vias of each.
+
+    joins: (lower metal, low, high) of horizontal wires that reach the trunk's left edge."""
+    left, right = trunk
+    low = min(item[1] for item in joins)
+    high = max(item[2] for item in joins)
+    canvas.rect("met3", left, low, right, high)
+    for metal, y0, y1 in joins:
+        area = box(left, y0, right, y1)
+        if metal == "met1":
+            area = area.enlarged(0, max(0, (2 * PAD - area.height()) // 2))
+            canvas.fill("met1", area)
+            canvas.fill("met2", area)
+        canvas.vias(metal, "met3", area)
+    return box(left, low, right, high)
