@@ -606,9 +606,11 @@ def wire_row(canvas, units, placed, shape, diff_top):
                 canvas.rect("met1", x - STRIP // 2, low, x + STRIP // 2, strip.bottom)
             canvas.cuts("via1", VIA1, VIA1_PITCH, x - 75, low + VIA1_ENCLOSE, x + 75, high - VIA1_ENCLOSE)
 
-        # one met1 block over the gate contacts of the unit, up to its track
+        # one met1 block over the gate contacts of the unit, up to its track, wide enough for a via1
         left = min(pad.left for pad in row.above)
         right = max(pad.right for pad in row.above)
+        grow = max(0, VIA1 + 2 * VIA1_ENCLOSE - (right - left) + 2 * GRID - 1) // (2 * GRID) * GRID
+        left, right = left - grow, right + grow
         bottom = min(pad.bottom for pad in row.above)
         low, high = reach(unit.gate, shape.gates[unit.gate], right)
         canvas.rect("met1", left, bottom, right, high)

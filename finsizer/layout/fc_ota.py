@@ -195,11 +195,14 @@ def plan(path, data):
                                 f"contacts alternate sides, which the arrays do not wire")
         devices[name] = Device(model, finger, length, nf)
 
+    def described(device):
+        return f"{device.fingers} fingers of {device.finger / 1000:g} x {device.length / 1000:g} um"
+
     names = [name for pair in INPUTS.values() for name in pair]
     for name in names[1:]:
         if devices[name] != devices[names[0]]:
-            raise FinsizerError(f"{path}: {NAME}.devices.{name} is {devices[name]}, unlike {names[0]} "
-                                f"({devices[names[0]]}); the common-centroid pair needs four equal devices")
+            raise FinsizerError(f"{path}: {NAME}.devices.{name} has {described(devices[name])}, unlike {names[0]} "
+                                f"({described(devices[names[0]])}); the common-centroid pair needs four equal devices")
     pair, dummy = devices[names[0]], devices[DUMMY]
     if (dummy.model, dummy.finger, dummy.length) != (pair.model, pair.finger, pair.length):
         raise FinsizerError(f"{path}: {NAME}.devices.{DUMMY} has fingers of {dummy.finger / 1000:g} x "
