@@ -139,6 +139,14 @@ def interleave(sizes):
     return [item for _, item in half] + middle + [item for _, item in reversed(mirror)]
 
 
+def outside_in(sizes):
+    """The sizes with the largest at the ends and the smallest in the middle."""
+    left, right = [], []
+    for index, size in enumerate(sorted(sizes, reverse=True)):
+        (left if index % 2 == 0 else right).append(size)
+    return left + right[::-1]
+
+
 def pair_rows(path, devices, target):
     """Rows of the input pair: quads of equal units in alternating orders, a one-finger dummy at each end.
 
@@ -158,7 +166,7 @@ def pair_rows(path, devices, target):
     found = []
     for row in range(rows):
         units = [(DUMMY, 1)]
-        for index, fingers in enumerate(sizes[row::rows]):
+        for index, fingers in enumerate(outside_in(sizes[row::rows])):
             units += [(device, fingers) for device in QUADS[(index + row) % 2]]
         found.append(units + [(DUMMY, 1)])
     return found
