@@ -72,7 +72,7 @@ def main(arguments):
         layout.write(str(target))
         print(f"finsizer layout: {target} ({size[0]:.2f} x {size[1]:.2f} um)")
 
-        # the input pair's common centroid and dummies, as placed
+        # placement check of the input pair
         if placement is not None:
             found = out / f"{name}.placement.json"
             write_placement(found, name, placement)

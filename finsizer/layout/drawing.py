@@ -505,11 +505,12 @@ EDGE          = 200      # track beyond its last via
 @dataclass(frozen=True)
 class Unit:
     """One device cell of a row; even strips carry source, odd strips drain."""
-    device: str
-    cell:   str
-    source: str
-    drain:  str
-    gate:   str
+    device:  str
+    cell:    str
+    fingers: int
+    source:  str
+    drain:   str
+    gate:    str
 
 
 @dataclass
@@ -553,7 +554,7 @@ def band(prints, units, wide=()):
     high = min(strip.top - item.diff.top for item in found for strip in item.strips)
     content_low = min(item.content.bottom - item.diff.top for item in found)
 
-    # channel tracks spread over the diffusion where they fit, else stacked below the content
+    # channel tracks over the diffusion, or below it
     count = len(channel)
     width = min(TRACK_WIDE, ((high - low - (count - 1) * TRACK_SPACE) // count) // GRID * GRID)
     over = width >= TRACK
@@ -567,7 +568,7 @@ def band(prints, units, wide=()):
         spans = stacked_tracks(channel, content_low - CHANNEL_GAP, -(TRACK + TRACK_SPACE))
         bottom = min(span[0] for span in spans.values())
 
-    # gate tracks from the lowest gate contact up
+    # gate tracks
     start = max(pad.bottom - item.diff.top for item in found for pad in item.above)
     gate_spans = stacked_tracks(gates, start, TRACK + TRACK_SPACE)
     top = max([item.content.top - item.diff.top for item in found] + [span[1] for span in gate_spans.values()])
@@ -606,7 +607,7 @@ def wire_row(canvas, units, placed, shape, diff_top):
                 canvas.rect("met1", x - STRIP // 2, low, x + STRIP // 2, strip.bottom)
             canvas.cuts("via1", VIA1, VIA1_PITCH, x - 75, low + VIA1_ENCLOSE, x + 75, high - VIA1_ENCLOSE)
 
-        # one met1 block over the gate contacts of the unit, up to its track, wide enough for a via1
+        # gate block up to its track
         left = min(pad.left for pad in row.above)
         right = max(pad.right for pad in row.above)
         grow = max(0, VIA1 + 2 * VIA1_ENCLOSE - (right - left) + 2 * GRID - 1) // (2 * GRID) * GRID

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from finsizer.errors import FinsizerError
-from finsizer.layout.drawing import (GRID, INSET, MARGIN, NWELL_OVER, STAGGER, TAP, Canvas, Device, Unit, band,
+from finsizer.layout.drawing import (INSET, MARGIN, NWELL_OVER, STAGGER, TAP, Canvas, Device, Unit, band,
                                      box, check_latchup, covers, footprint, ladder, number, place_row, read_cell,
                                      row_width, snap, snapped, trunk_joins, whole, wire_row)
 
@@ -46,20 +46,20 @@ DEVICES = {
     "M8P":  ("pfet_01v8_lvt", "sp",        "vcmfb",     "vdd",  "vdd"),
 }
 
-# input pair: the two input devices, the units of each quad in the two orders, and the dummy
+# input pair, its two quad orders and its dummy
 INPUTS = {"inp": ("M1A", "M1B"), "inn": ("M2A", "M2B")}
 QUADS  = (("M1A", "M2A", "M2B", "M1B"), ("M2A", "M1A", "M1B", "M2B"))
 DUMMY  = "MDUM"
 PAIR   = "pair"
 
-# region: tap kind, net of its taps and wells, n-well; from the bottom up
+# region: tap kind, tap net, n-well (bottom up)
 REGIONS = (
     ("substrate", "p", "vss",  False),
     ("pair",      "n", "tail", True),
     ("supply",    "n", "vdd",  True),
 )
 
-# array: region, fingers of a unit (0 keeps each device whole), devices; from the bottom up
+# array: region, unit fingers (0 keeps devices whole), devices (bottom up)
 ARRAYS = (
     ("bias_n",    "substrate", 0, ("MB1", "MB2", "MB0", "MB3", "MB4", "MB5")),
     ("cascode_n", "substrate", 5, ("M5N", "M5P")),
@@ -71,14 +71,14 @@ ARRAYS = (
     ("bias_p",    "supply",    0, ("MPB4",)),
 )
 
-# met3 trunks (net, width in nm) from the rings outwards; the summing nodes' tracks are the shortest
+# met3 trunks (net, width) from the rings outwards, summing nodes nearest
 TRUNKS = (
     ("inp", 1000), ("inn", 1000), ("ma", 1000), ("mb", 1000), ("fn", 1500), ("fp", 1500), ("outp", 1500),
     ("outn", 1500), ("sn", 1500), ("sp", 1500), ("tail", 2000), ("vbp", 1000), ("vbs", 1000), ("vbpc", 1000),
     ("vbnc", 1000), ("cmfb_bias", 1000), ("vcmfb", 1000), ("iref", 1000), ("vdd", 4000), ("vss", 4000),
 )
 
-# nets whose tracks may be wide: the supplies and the tail current
+# nets with wide tracks
 WIDE = ("vdd", "vss", "tail")
 
 # ---------------------------------------------------------------------------
@@ -239,7 +239,7 @@ def plan(path, data):
 
 def unit(plan, name, fingers):
     _, drain, gate, source, _ = DEVICES[name]
-    return Unit(name, plan.devices[name].cell(fingers), source, drain, gate)
+    return Unit(name, plan.devices[name].cell(fingers), fingers, source, drain, gate)
 
 
 def symmetric_counts(total, rows):
@@ -258,7 +258,7 @@ def symmetric_counts(total, rows):
 
 
 def cut_rows(prints, units, width):
-    """The sequence cut into the fewest rows that fit the width, or None."""
+    """The sequence cut into the fewest rows that fit the width; a width under one unit leaves a unit a row."""
     total = row_width(prints, [item.cell for item in units])
     for count in range(max(1, math.ceil(total / width)), len(units) + 1):
         rows, start = [], 0
@@ -266,8 +266,8 @@ def cut_rows(prints, units, width):
             rows.append(units[start:start + size])
             start += size
         if all(row_width(prints, [item.cell for item in row]) <= width for row in rows):
-            return rows
-    return None
+            break
+    return rows
 
 
 @dataclass
@@ -323,7 +323,7 @@ def draw(layout, plan, paths):
         for array, home, _, _ in ARRAYS:
             if home != region:
                 continue
-            # rows centred on an axis of their own, as near the trunks as the widest row allows
+            # rows centred on the array's own axis
             shape = frame.bands[array]
             widths = [row_width(prints, [item.cell for item in units]) for units in frame.rows[array]]
             axis = MARGIN + max(widths) // 2
@@ -335,7 +335,7 @@ def draw(layout, plan, paths):
                 for track, low, high, right in wire_row(canvas, units, placed, shape, diff_top):
                     ends.setdefault(track, []).append(("met2", low, high, right))
                 if array == PAIR:
-                    placement.append([(item.device, int(item.cell.rsplit("nf", 1)[1]),
+                    placement.append([(item.device, item.fingers,
                                        (row.diff.left + row.diff.right) / 2, (row.diff.bottom + row.diff.top) / 2)
                                       for item, row in zip(units, placed)])
                 cursor = diff_top + shape.top + MARGIN
@@ -349,7 +349,7 @@ def draw(layout, plan, paths):
             canvas.fill("nwell", box(-TAP, y, inner + TAP, cursor).enlarged(NWELL_OVER, NWELL_OVER))
         y = cursor + REGION_SPACE
 
-    # trunks in the field left of the rings, each wire run out to its trunk
+    # trunks left of the rings
     right = -TAP - FIELD_GAP
     for net, width in TRUNKS:
         if net not in ends:
