@@ -90,7 +90,9 @@ The ports are listed in the next table in the order of the symbol.
 
 The sizes in the next table are those of ``finsizer size`` on the design
 file designs/first_integrator.toml. Every length is 0.35 um, and W is the
-total width over all fingers.
+total width over all fingers. Every finger of the gates and of F1 and F2 is
+4.0 um wide, a finger width of the device tables, so that the sizing reads
+the model bin in which the devices are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -101,21 +103,21 @@ total width over all fingers.
      - PMOS (W um, nf)
      - highest on-resistance (predicted)
    * - F1d, tgate_in (two)
-     - 47.5, 10
-     - 290.0, 58
-     - 93.8 ohm at ss_cold, 0.25 V to 1.25 V
+     - 48.0, 12
+     - 308.0, 77
+     - 90.6 ohm at ss_cold, 0.25 V to 1.25 V
    * - F2d1, F2d2, tgate_ref (four)
-     - 21.5, 5
-     - 130.95, 27
-     - 135.5 ohm at ss_hot, refn and refp
+     - 24.0, 6
+     - 156.0, 39
+     - 123.2 ohm at ss_hot, refn and refp
    * - F1 (two)
-     - 21.5, 5
-     - 21.5, 5
-     - 227.0 ohm at ss_hot, VCMI
+     - 24.0, 6
+     - 24.0, 6
+     - 206.7 ohm at ss_hot, VCMI
    * - F2 (two)
-     - 90.0, 18
-     - 90.0, 18
-     - 54.2 ohm at ss_hot, VCMI
+     - 92.0, 23
+     - 92.0, 23
+     - 53.9 ohm at ss_hot, VCMI
    * - Cs unit (four)
      - MIM 22.21 x 22.21 um
      -
@@ -125,7 +127,8 @@ The benches clock the branch with the delay and edges that the sizing
 predicts for the clock generator at each corner. The typical values (delay
 0.3 ns, edges 0.15 ns, gap 0.1 ns) are scaled by the slower of VDD/I_on of
 the NMOS and the PMOS against tt, with I_on read from the tables at
-VGS = VDS = VDD and L = 0.35 um. The next table gives the result.
+VGS = VDS = VDD, L = 0.35 um and fingers of 4.0 um. The next table gives
+the result.
 
 .. list-table::
    :header-rows: 1
@@ -142,23 +145,23 @@ VGS = VDS = VDD and L = 0.35 um. The next table gives the result.
      - 0.150
      - 0.550
    * - ss_hot
-     - 1.316
-     - 0.395
+     - 1.321
+     - 0.396
      - 0.198
-     - 0.692
+     - 0.695
    * - ss_cold
-     - 1.284
-     - 0.385
+     - 1.287
+     - 0.386
      - 0.193
-     - 0.678
+     - 0.679
    * - ff_cold
-     - 0.767
-     - 0.230
-     - 0.115
-     - 0.445
+     - 0.758
+     - 0.227
+     - 0.114
+     - 0.441
 
 Note that the settling target of step 2 takes 1.5 times the typical delay
-and edges at the sizing corner, more than the 1.28 of this prediction at
+and edges at the sizing corner, more than the 1.29 of this prediction at
 ss_cold, until the clock generator is drawn.
 
 4. Tracking model
@@ -202,8 +205,8 @@ lead-in, with a NaN, or with a fundamental more than 1 dB from Cs times
 
 The next table gives the SFDR at each corner as predicted by the tracking
 model, simulated on the schematic, and simulated on the extracted branch.
-All figures come from the run of ``make test`` in the CI script on a clean
-clone on 22 December 2026 (``finsizer compare --extracted``, report
+All figures come from the run of ``make test`` on 22 December 2026 on the
+code of commit 8b3815c (``finsizer compare --extracted``, report
 build/compare/branch.md).
 
 .. list-table::
@@ -216,42 +219,43 @@ build/compare/branch.md).
      - extracted (dB)
      - prediction less schematic (dB)
    * - tt
-     - 103.0
-     - 92.7
-     - 96.0
-     - +10.3
+     - 103.4
+     - 94.8
+     - 95.3
+     - +8.7
    * - ss_hot
-     - 98.9
-     - 88.2
-     - 90.0
-     - +10.7
+     - 100.0
+     - 89.9
+     - 89.8
+     - +10.0
    * - ss_cold
-     - 75.5
-     - 74.7
-     - 72.9
-     - +0.8
+     - 75.7
+     - 75.6
+     - 73.4
+     - +0.1
    * - ff_cold
-     - 100.6
-     - 95.2
-     - 96.1
-     - +5.3
+     - 101.2
+     - 92.0
+     - 96.6
+     - +9.2
 
 The prediction holds ss_cold within the 5 dB band of the plan. At tt it is
-10.3 dB high, a listed miss of the test suite. Note that the figures above
-about 88 dB depend on the simulator's tolerances: with chgtol = 1e-18 and
-abstol = 1e-14 the schematic gave 96.7 dB at tt (6.4 dB below the
-prediction) and the extracted branch 96.6 dB, while ss_cold moved by less
-than 0.3 dB. The sign-off settings keep the row's corner exact and take
-half the time. On the extracted branch the worst spur is the third
-harmonic, and at ss_hot the second.
+8.7 dB high, a listed miss of the test suite. Note that the figures above
+about 88 dB depend on the simulator's tolerances: on the previous sizing
+(input gate 47.5/290 um) with chgtol = 1e-18 and abstol = 1e-14 the
+schematic gave 96.7 dB at tt (6.4 dB below the prediction) and the
+extracted branch 96.6 dB, while ss_cold moved by less than 0.3 dB. The
+sign-off settings keep the row's corner exact and take half the time. On
+the extracted branch the worst spur is the third harmonic at ss_cold and
+the second at the other corners.
 
 The sign-off (``signoff run signoff/first_integrator.toml``) holds the rows
 on the extracted branch. It runs the sfdr row only on its ten mismatch
 samples at tt, so ``finsizer compare --extracted`` holds the extracted
 branch to the row's 70 dB at every corner in its place (the extracted
 column above), and signoff/pending names this gap of the tool. The next
-table gives the rows of the sign-off run of the CI script on a clean clone
-on 22 December 2026.
+table gives the rows of ``signoff run signoff/first_integrator.toml --only
+spec -j 4`` on 22 December 2026 on the code of commit 8b3815c.
 
 .. list-table::
    :header-rows: 1
@@ -263,12 +267,12 @@ on 22 December 2026.
      - greatest (dB)
    * - sfdr
      - ten at tt
-     - 94.7
-     - 96.7
+     - 93.4
+     - 96.2
    * - sfdr_cold_mismatch
      - ten at ss_cold
-     - 72.7
-     - 73.0
+     - 73.3
+     - 73.5
 
 .. figure:: sampling_branch_spectra.png
 
@@ -363,8 +367,11 @@ narrow F1 leaves the 1 V step unsettled instead (run 2). F1 was therefore
 sized for 250 ohm, and the tracking model gained the opening of F1. Run 7
 missed the row by 0.1 dB on the extracted branch. Attempt 1 widened the
 input gate, which met the row with 3.2 dB to spare on the extracted branch
-(run 9). The sizing now asks the model for 75.5 dB at ss_cold, which gives
-the gate of section 3 (47.5/290 um) and the figures of section 5.
+(run 9). The sizing now asks the model for 75.5 dB at ss_cold. On the
+tables of a single 5 um finger this gave an input gate of 47.5/290 um in
+fingers of 4.75 um and 5.0 um, while the tables held only 5.0 um. On the
+tables at the drawn finger width of 4.0 um it gives the gate of section 3
+(48/308 um) and the figures of section 5.
 
 7. Planted fault
 ================
@@ -374,8 +381,11 @@ the project, and the fault's build (``make layouts``) sizes, netlists and
 draws the branch again there. The faulted sizing gives the gates PMOS
 narrower than their NMOS by mu_n/mu_p and meets neither the settling
 target nor the SFDR target within the width limit of 400 um, so it keeps
-NMOS of 400 um (input gate) and 350 um (reference gates) and lists both
-misses. The next table gives the faulted branch's figures.
+NMOS of 400 um (input gate) and 376 um (reference gates) and lists both
+misses. The next table gives the faulted branch's figures. They were run on
+the faulted sizing of the tables of a single 5 um finger, which kept
+reference gates of 350 um, and have not been run again on the tables at
+the drawn finger width.
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +424,8 @@ against the gate's terminals instead.
 
 The next table gives, for each corner, the largest forward junction current
 and the highest forward well voltage on the schematic, and the supply
-current of the branch, from the run of ``make test`` in the CI script on a
-clean clone on 22 December 2026 (build/compare/branch.md).
+current of the branch, from the run of ``make test`` of section 5
+(build/compare/branch.md).
 ``finsizer compare`` fails when a junction conducts 1 uA or more forward,
 below the smallest forward current of design-review finding R1 (4.5 uA).
 
@@ -431,44 +441,45 @@ below the smallest forward current of design-review finding R1 (4.5 uA).
      - vdd peak (uA)
    * - tt
      - XR2_N, MP drain
-     - 7.4e-7
-     - nw of XR2_N against a, 230 mV
-     - 4.28
-     - 1250
+     - 8.2e-7
+     - nw of XR2_N against a, 228 mV
+     - 4.77
+     - 1275
    * - ss_hot
      - XR1_P, MP drain
-     - 6.2e-5
-     - nw of XR1_P against a, 203 mV
-     - 3.62
-     - 904
+     - 6.4e-5
+     - nw of XR1_P against a, 197 mV
+     - 4.05
+     - 918
    * - ss_cold
      - XR1_P, MP drain
      - 2.8e-7
-     - nw of XR1_P against a, 302 mV
-     - -2.85
-     - 1035
+     - nw of XR1_P against a, 297 mV
+     - -2.99
+     - 1053
    * - ff_cold
-     - XR1_P, MPB drain
+     - XR2_N, MPB drain
      - 2.4e-7
-     - nw of XR1_P against a, 265 mV
-     - 3.88
-     - 1720
+     - nw of XR2_N against a, 269 mV
+     - 4.34
+     - 1774
 
-No junction is forward-biased at any corner: the largest current is 62 pA.
-The wells rise up to 302 mV against a terminal only while they switch. The
+No junction is forward-biased at any corner: the largest current is 64 pA.
+The wells rise up to 297 mV against a terminal only while they switch. The
 supply carries the wells' charging current, and at ss_cold the branch
 returns charge to vdd on average.
 
 The charge moved in each period is held to Cs (Vin - Vref) with Cs measured
-at the corner. Each side moves 8.5 % to 12.6 % more on the schematic, the
+at the corner. Each side moves 8.5 % to 12.7 % more on the schematic, the
 charge of the top-plate switches, which is the same on both sides, and the
-differential charge is 0.25 % to 0.53 % off, a shift of the two DAC levels.
+differential charge is 0.26 % to 0.57 % off, a shift of the two DAC levels.
 On the extracted branch the wiring between the plates adds 4 % to 5 % to
 Cs. These are linear errors of a one-bit loop and fail the 0.1 % of the
 plan's bench, which stays open in signoff/pending. The row
 ref_charge_linearity holds what is left after fitting the gain, the offset
-and the two DAC levels, at most 0.1 % of Cs x 1 V. It is 0.0020 % to 0.0119 % on the
-schematic and 0.0028 % to 0.0123 % on the extracted branch.
+and the two DAC levels, at most 0.1 % of Cs x 1 V. It is 0.0019 % to 0.0109 % on the
+schematic and 0.0028 % to 0.0116 % on the extracted branch (the run of
+section 5).
 
 9. Layout
 =========
@@ -479,9 +490,10 @@ clocks, then the gates of each side lie from the axis outwards (XR2, XR1,
 XIN), then the met3 bus of the bottom plates, the two MIM units of each
 side with their top plates upwards, the met4 bus of the top plates, F1 and
 F2, and met3 lines with f1, f1b, f2, f2b, vcmi, sump and sumn. The cell is
-126.66 x 102.58 um (12993 um^2). In the sign-off run of the CI script on a
-clean clone on 22 December 2026 it passes drc (the KLayout deck and Magic's
-full rules), lvs and pex, with 1640 fF of extracted wiring capacitance.
+124.10 x 106.70 um (13241 um^2). In ``signoff run
+signoff/first_integrator.toml --only drc,lvs,pex`` on 22 December 2026 on
+the code of commit 8b3815c it passes drc (the KLayout deck and Magic's
+full rules), lvs and pex, with 1745.5 fF of extracted wiring capacitance.
 
 .. figure:: sampling_branch_layout.png
 

@@ -29,8 +29,8 @@ effective mu Cox at each gate drive is taken from the drain current at the
 first two V_DS steps of the table, extrapolated to V_DS = 0, because the
 operating-point gds of the kit models leaves out their source and drain
 resistance. Equation 11 sets (W/L)_P/(W/L)_N to mu_n/mu_p, which the tables
-give as 6.06 at tt with 0.3 V of overdrive (259.99 uA/V^2 against
-42.89 uA/V^2 at L = 0.35 um).
+give as 6.42 at tt with 0.3 V of overdrive (255.64 uA/V^2 against
+39.85 uA/V^2 at L = 0.35 um and fingers of 4.0 um).
 
 The input gate must settle a 1 V bottom-plate step to -70 dB within the
 tracking phase of the slowest clock. Equation 14 of the same paper
@@ -79,7 +79,12 @@ The ports of both cells are listed in the next table.
 
 The sizes in the next table are those of ``finsizer size
 designs/first_integrator.toml`` (build/sizing/first_integrator.json). W is
-the total width over all fingers, and every length is 0.35 um.
+the total width over all fingers, and every length is 0.35 um. Every finger
+of MN and MP is 4.0 um wide, a finger width of the device tables, so that
+the sizing reads the model bin in which the devices are drawn. The PMOS
+takes the whole number of fingers next above mu_n/mu_p times the NMOS
+fingers. The bulk switches keep a single finger of 1.0 um and are not sized
+from the tables.
 
 .. list-table::
    :header-rows: 1
@@ -91,15 +96,15 @@ the total width over all fingers, and every length is 0.35 um.
      - MNB, MPB, MNR, MPR
      - area (um^2)
    * - tgate_in
-     - 47.5, 10
-     - 290.0, 58
+     - 48.0, 12
+     - 308.0, 77
      - 1.0, 1
-     - 681.6 (15.87 x 42.95 um)
+     - 701.4 (14.59 x 48.08 um)
    * - tgate_ref
-     - 21.5, 5
-     - 130.95, 27
+     - 24.0, 6
+     - 156.0, 39
      - 1.0, 1
-     - 462.0 (15.23 x 30.34 um)
+     - 506.7 (15.23 x 33.27 um)
 
 The input gate is set by the SFDR target at ss_cold, where the NMOS and
 the PMOS both have little overdrive near 0.7 V. The reference gate is set by ss_hot at refn,
@@ -113,9 +118,9 @@ The on-resistance was predicted by equation 10 and simulated in ngspice with
 on the netlists that signoff extracts from the layouts. The next table gives
 the highest value over 0.25 V to 1.25 V and the values at 0.25 V, 0.75 V and
 1.25 V, as predicted, schematic and extracted figures in ohm. All figures come
-from the run of ``make test`` in the CI script on a clean clone
-(``finsizer compare --extracted``, report in build/compare/ron.md) on
-22 December 2026.
+from the run of ``make test`` on 22 December 2026 on the code of commit
+8b3815c (``finsizer compare --extracted``, report in
+build/compare/ron.md).
 
 .. list-table::
    :header-rows: 1
@@ -129,57 +134,57 @@ from the run of ``make test`` in the CI script on a clean clone
      - at 1.25 V
    * - tgate_in
      - tt
-     - 47.2 / 49.3 / 47.3
+     - 46.6 / 48.6 / 46.5
      - 42 / 45 / 42
-     - 42 / 43 / 42
-     - 22 / 24 / 22
+     - 41 / 42 / 41
+     - 21 / 23 / 21
    * - tgate_in
      - ss_hot
-     - 68.3 / 69.1 / 67.5
-     - 61 / 63 / 60
-     - 57 / 58 / 57
-     - 27 / 28 / 27
+     - 66.5 / 67.9 / 66.4
+     - 62 / 63 / 60
+     - 55 / 56 / 55
+     - 26 / 27 / 26
    * - tgate_in
      - ss_cold
-     - 93.8 / 93.2 / 93.6
+     - 90.6 / 89.6 / 90.1
      - 38 / 41 / 38
-     - 90 / 89 / 89
-     - 23 / 24 / 23
+     - 86 / 84 / 85
+     - 22 / 23 / 22
    * - tgate_in
      - ff_cold
-     - 31.5 / 33.9 / 31.6
+     - 31.2 / 33.5 / 31.2
      - 27 / 30 / 27
-     - 30 / 31 / 30
-     - 17 / 19 / 17
+     - 29 / 30 / 29
+     - 17 / 18 / 17
    * - tgate_ref
      - tt
-     - 104.3 / 109.6 / 105.0
-     - 93 / 100 / 93
-     - 93 / 96 / 94
-     - 49 / 53 / 49
+     - 92.9 / 97.0 / 92.8
+     - 85 / 89 / 84
+     - 81 / 83 / 81
+     - 42 / 45 / 42
    * - tgate_ref
      - ss_hot
-     - 150.8 / 153.4 / 149.9
-     - 135 / 140 / 134
-     - 126 / 128 / 126
-     - 60 / 63 / 60
-   * - tgate_ref
-     - ss_cold
-     - 207.5 / 207.2 / 208.1
-     - 84 / 91 / 85
-     - 198 / 197 / 198
+     - 132.7 / 135.6 / 132.5
+     - 123 / 126 / 121
+     - 109 / 110 / 109
      - 51 / 54 / 51
    * - tgate_ref
+     - ss_cold
+     - 180.3 / 178.3 / 179.2
+     - 77 / 82 / 77
+     - 170 / 167 / 168
+     - 43 / 46 / 43
+   * - tgate_ref
      - ff_cold
-     - 69.7 / 75.4 / 70.3
-     - 60 / 67 / 61
-     - 66 / 69 / 67
-     - 39 / 42 / 39
+     - 62.3 / 67.0 / 62.3
+     - 55 / 60 / 54
+     - 58 / 60 / 58
+     - 33 / 36 / 33
 
 Every one of the 328 points (two cells, four corners, 41 levels) lies within
 the 15 % band of the plan between prediction and schematic. The largest
-difference is -10.3 % (tgate_ref, ff_cold). The extracted netlist lies within
-7.5 % of the prediction at every point. The schematic reads up to 10.8 %
+difference is -9.4 % (tgate_in, ff_cold, 0.25 V). The extracted netlist lies
+within 6.5 % of the prediction at every point. The schematic reads up to 10.8 %
 above the extracted netlist where one device carries the current, because the
 kit's symbol gives each device source and drain squares (nrd = nrs = 0.29/W),
 which the table sweeps and the extraction do not carry. A single check of one NMOS
@@ -187,10 +192,10 @@ which the table sweeps and the extraction do not carry. A single check of one NM
 those squares and 94.6 ohm without.
 
 The sign-off run (``signoff run signoff/first_integrator.toml``) holds the
-extracted gates to the project's rows at every corner. The run of the CI
-script on a clean clone on 22 December 2026 gave 93.621 ohm for
-tgate_in_ron (ss_cold, limit 158 ohm) and 134.42 ohm for tgate_ref_ron
-(ss_hot, limit 150 ohm).
+extracted gates to the project's rows at every corner. Its spec group
+(``--only spec -j 4``, 22 December 2026, code of commit 8b3815c) gave
+90.073 ohm for tgate_in_ron (ss_cold, limit 158 ohm) and 120.59 ohm for
+tgate_ref_ron (ss_hot, limit 150 ohm).
 
 .. figure:: tgate_ron.png
 
@@ -210,8 +215,10 @@ bottom inside its deep n-well, whose n-well ring is tapped to vdd and holds
 MPR. MNR sits in its own vss ring in the substrate, and MP with MPB in an
 n-well ring tapped to nw at the top. Terminals a and b run on met2, en and
 enb on met3, and vdd and vss on met1. Both cells pass signoff drc (the
-KLayout deck and Magic's full rules), lvs and pex. The extracted wiring
-capacitance is 219.2 fF for tgate_in and 129.4 fF for tgate_ref (same run).
+KLayout deck and Magic's full rules), lvs and pex
+(``signoff run signoff/first_integrator.toml --only drc,lvs,pex`` on
+22 December 2026, code of commit 8b3815c). The extracted wiring
+capacitance is 231.0 fF for tgate_in and 145.7 fF for tgate_ref (same run).
 
 6. Device tables
 ================
@@ -222,5 +229,5 @@ length of the grid.
 .. figure:: gmid_tt.png
 
    gm/ID against ID/W and gm/gds against gm/ID of nfet_01v8_lvt and
-   pfet_01v8_lvt at tt, |VDS| = 0.75 V, VSB = 0. Made by
+   pfet_01v8_lvt at tt, fingers of 4.0 um, |VDS| = 0.75 V, VSB = 0. Made by
    ``finsizer.lookup.plot_gmid`` through ``make doc``.
