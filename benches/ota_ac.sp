@@ -26,6 +26,7 @@ Bcm vcmfb 0 V = v(cmfb_bias) + acm * ((v(outp) + v(outn)) / 2 - v(vcm))
 Vtarget target 0 dc 0
 Bservo  0 servo I = v(target) - v(outp, outn)
 Cservo  servo 0 {1 / (6.283185307179586 * fservo)}
+Rservo  servo 0 1e15
 Vac     drive servo dc 0 ac 1
 Binp    inp 0 V = v(vcmi) + v(drive) / 2
 Binn    inn 0 V = v(vcmi) - v(drive) / 2

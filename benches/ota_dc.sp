@@ -29,6 +29,7 @@ Bcm vcmfb 0 V = v(cmfb_bias) + acm * ((v(outp) + v(outn)) / 2 - v(vcm))
 Vtarget target 0 dc 0
 Bservo  0 servo I = v(target) - v(outp, outn)
 Cservo  servo 0 {1 / (6.283185307179586 * fservo)}
+Rservo  servo 0 1e15
 Vac     drive servo dc 0 ac 1
 Binp    inp 0 V = v(vcmi) + v(drive) / 2
 Binn    inn 0 V = v(vcmi) - v(drive) / 2
@@ -48,14 +49,22 @@ op
 let idd_ma = -1000 * i(vdd)
 echo "idd_ma = $&idd_ma"
 
-* gain at eleven outputs from -1.0 V to +1.0 V, then at -0.5 V and +0.5 V
-foreach point m1p0 m0p8 m0p6 m0p4 m0p2 0p0 p0p2 p0p4 p0p6 p0p8 p1p0 m0p5 p0p5
+* gain at eleven outputs from -1.0 V to +1.0 V with -0.5 V and +0.5 V
+* among them, in rising order so that each operating point starts from the
+* one before
+foreach point m1p0 m0p8 m0p6 m0p5 m0p4 m0p2 0p0 p0p2 p0p4 p0p5 p0p6 p0p8 p1p0
   let output_v = -1 + 0.2 * k
-  if k = 11
+  if k = 3
     let output_v = -0.5
   end
-  if k = 12
+  if k > 3
+    let output_v = -1 + 0.2 * (k - 1)
+  end
+  if k = 9
     let output_v = 0.5
+  end
+  if k > 9
+    let output_v = -1 + 0.2 * (k - 2)
   end
   alter vtarget dc = $&output_v
   ac lin 1 1 1

@@ -20,8 +20,8 @@ ota_settle
 .param thold   = 60n
 .param tcheck  = 10n
 .param tinit   = 2n
-.param tf1     = 10n
-.param tmax    = 20p
+.param tf1     = 6n
+.param tmax    = 40p
 
 * point: starting differential output, bottom-plate step and DAC bit
 .param start = 0
@@ -112,6 +112,8 @@ Bswitch a b I = v(a, b) * ({goff} + {gon} * v(en) / v(vdd))
 * Steps of at most 20 ps kept the settled fractions of the seven d = 1 steps
 * from +0.85 V within 2 ppm of a run at 10 ps and reltol = 1e-5 (stand-in
 * OTA with the drawn branch, tt), and the 42 points took 60 s. At 50 ps the
-* fractions of all points moved by up to 21 ppm, in half the time.
+* fractions of all points moved by up to 21 ppm, in half the time. The
+* extracted OTA has a device for every finger, so the bench runs at 40 ps
+* to keep the four corners within the CI time.
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16 method=gear
 .tran {tmax / 10} {tfinal + 0.1n} 0 {tmax}

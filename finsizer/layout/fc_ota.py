@@ -21,9 +21,12 @@ DEVICES = {
     "MB3":  ("nfet_01v8_lvt", "cmfb_bias", "iref",      "vss",  "vss"),
     "MB4":  ("nfet_01v8_lvt", "vbpc",      "iref",      "vss",  "vss"),
     "MB5":  ("nfet_01v8_lvt", "vbnc",      "vbnc",      "vss",  "vss"),
-    "MPB1": ("pfet_01v8_lvt", "vbp",       "vbp",       "vdd",  "vdd"),
-    "MPB2": ("pfet_01v8_lvt", "vbs",       "vbs",       "vdd",  "vdd"),
-    "MPB3": ("pfet_01v8_lvt", "cmfb_bias", "cmfb_bias", "vdd",  "vdd"),
+    "MPB1": ("pfet_01v8_lvt", "tail_ref",  "vbp",       "vdd",  "vdd"),
+    "MPB1C": ("pfet_01v8_lvt", "vbp",      "vbpc",      "tail_ref", "vdd"),
+    "MPB2": ("pfet_01v8_lvt", "src_ref",   "vbs",       "vdd",  "vdd"),
+    "MPB2C": ("pfet_01v8_lvt", "vbs",      "vbpc",      "src_ref", "vdd"),
+    "MPB3": ("pfet_01v8_lvt", "rep_ref",   "cmfb_bias", "vdd",  "vdd"),
+    "MPB3C": ("pfet_01v8_lvt", "cmfb_bias", "vbpc",     "rep_ref", "vdd"),
     "MPB4": ("pfet_01v8_lvt", "vbpc",      "vbpc",      "vdd",  "vdd"),
     "MPB5": ("pfet_01v8_lvt", "vbnc",      "vbs",       "vdd",  "vdd"),
     "M0":   ("pfet_01v8_lvt", "tail",      "vbp",       "vdd",  "vdd"),
@@ -67,7 +70,7 @@ ARRAYS = (
     (PAIR,        "pair",      4, ("M1A", "M1B", "M2A", "M2B")),
     ("tail",      "supply",    6, ("M0", "MPB1")),
     ("source",    "supply",    6, ("M7N", "M7P", "M8N", "M8P", "MPB2", "MPB3", "MPB5")),
-    ("cascode_p", "supply",    6, ("M6N", "M6P")),
+    ("cascode_p", "supply",    6, ("M6N", "M6P", "MPB1C", "MPB2C", "MPB3C")),
     ("bias_p",    "supply",    0, ("MPB4",)),
 )
 
@@ -75,7 +78,7 @@ ARRAYS = (
 TRUNKS = (
     ("inp", 1000), ("inn", 1000), ("ma", 1000), ("mb", 1000), ("fn", 1500), ("fp", 1500), ("outp", 1500),
     ("outn", 1500), ("sn", 1500), ("sp", 1500), ("tail", 2000), ("vbp", 1000), ("vbs", 1000), ("vbpc", 1000),
-    ("vbnc", 1000), ("cmfb_bias", 1000), ("vcmfb", 1000), ("iref", 1000), ("vdd", 4000), ("vss", 4000),
+    ("vbnc", 1000), ("cmfb_bias", 1000), ("tail_ref", 1000), ("src_ref", 1000), ("rep_ref", 1000), ("vcmfb", 1000), ("iref", 1000), ("vdd", 4000), ("vss", 4000),
 )
 
 # nets with wide tracks

@@ -155,6 +155,13 @@ def size_design(design, tables, corners):
     entry["predicted"] = {corner.name: sampling_branch.predict(tables, design, corner, widths_in, switch, timing)
                           for corner in corners}
     result["cells"]["sampling_branch"] = entry
+
+    # OTA, with the sized switches of the integrating phase
+    from finsizer.sizing import fc_ota
+    limits = design.get("limits", "signoff/first_integrator.limits.toml")
+    result["cells"]["fc_ota"], result["ota_candidates"] = fc_ota.size_block(
+        design, tables, corners, result["cells"], limits)
+    result["cmfb"] = {"sense_pf": design["cmfb"]["sense_pf"], "refresh_pf": design["cmfb"]["refresh_pf"]}
     return result
 
 
