@@ -3,12 +3,16 @@ ota_dc
 * ota_dc.sp   DC gain over the output range and supply current
 * ---------------------------------------------------------------------------
 
-* The servo is an integrator whose unity-gain frequency fservo is 1 uHz, so
-* at 1 Hz its loop gain is below 1e-6 times the OTA's gain, while at DC it
-* holds the differential output at each target exactly. The gain is read as
-* v(outp, outn)/v(inp, inn) at the OTA's pins in an AC analysis at 1 Hz,
-* which is the small-signal gain of that operating point and needs no
-* difference of two nearly equal operating points.
+* The servo is an integrator whose unity-gain frequency fservo is 1 uHz,
+* with a DC gain of 1000 (Rservo) so that the operating point stays well
+* conditioned; the slope below does not depend on how closely the servo
+* meets its target, because it reads both pins. The gain at
+* an output is the slope of v(outp, outn) against v(inp, inn) at the OTA's
+* pins, from two DC sweeps of the target that start at 0 V and walk outwards
+* in 10 mV steps, each point starting from the one before; a separate
+* operating point at each target did not converge near the rails. The slope
+* is taken over +-20 mV of output, with tolerances tight enough that the
+* 40 uV of input across it is read to 1e-4.
 
 .param vcmi   = 0.45
 .param vcm    = 0.70
@@ -29,7 +33,7 @@ Bcm vcmfb 0 V = v(cmfb_bias) + acm * ((v(outp) + v(outn)) / 2 - v(vcm))
 Vtarget target 0 dc 0
 Bservo  0 servo I = v(target) - v(outp, outn)
 Cservo  servo 0 {1 / (6.283185307179586 * fservo)}
-Rservo  servo 0 1e15
+Rservo  servo 0 1k
 Vac     drive servo dc 0 ac 1
 Binp    inp 0 V = v(vcmi) + v(drive) / 2
 Binn    inn 0 V = v(vcmi) - v(drive) / 2
@@ -38,45 +42,51 @@ Xota inp inn outp outn vcmfb cmfb_bias iref vdd vss fc_ota
 Clp  outp 0 2p
 Cln  outn 0 2p
 
+.options reltol=1e-7 vntol=1e-12 abstol=1e-16
+
 .control
 * Vectors made before the first analysis are seen from every plot.
 let gain_min_db = 1e30
-let output_v = 0
-let k = 0
+let rising = 1
 
 * supply current at 0 V
 op
 let idd_ma = -1000 * i(vdd)
 echo "idd_ma = $&idd_ma"
 
-* gain at eleven outputs from -1.0 V to +1.0 V with -0.5 V and +0.5 V
-* among them, in rising order so that each operating point starts from the
-* one before
-foreach point m1p0 m0p8 m0p6 m0p5 m0p4 m0p2 0p0 p0p2 p0p4 p0p5 p0p6 p0p8 p1p0
-  let output_v = -1 + 0.2 * k
-  if k = 3
-    let output_v = -0.5
+* rising outputs, then falling ones; index k of a sweep is at k * 10 mV
+foreach sense p m
+  if rising = 1
+    dc vtarget 0 1.05 0.01
+  else
+    dc vtarget 0 -1.05 -0.01
   end
-  if k > 3
-    let output_v = -1 + 0.2 * (k - 1)
-  end
-  if k = 9
-    let output_v = 0.5
-  end
-  if k > 9
-    let output_v = -1 + 0.2 * (k - 2)
-  end
-  alter vtarget dc = $&output_v
-  ac lin 1 1 1
-  let gain = db(v(outp, outn) / v(inp, inn))
-  echo "gain_db_$point = $&gain"
+  let vid = v(inp) - v(inn)
+  let vod = v(outp) - v(outn)
+  compose steps values 0 20 40 50 60 80 100
+  let j = 0
+  foreach point 0p0 0p2 0p4 0p5 0p6 0p8 1p0
+    let k = steps[j]
+    let j = j + 1
+    if k = 0
+      let gain = db((vod[2] - vod[0]) / (vid[2] - vid[0]))
+    else
+      let gain = db((vod[k + 2] - vod[k - 2]) / (vid[k + 2] - vid[k - 2]))
+    end
+    if k = 0
+      if rising = 1
+        echo "gain_db_0p0 = $&gain"
+      end
+    else
+      echo "gain_db_$sense$point = $&gain"
+    end
 
-  * The least gain is taken over -0.5 V to +0.5 V, for which the points
-  * at +-0.5 V are added to the grid.
-  if abs(output_v) le 0.5001
-    let gain_min_db = min(gain_min_db, gain)
+    * The least gain is taken over -0.5 V to +0.5 V.
+    if k le 50
+      let gain_min_db = min(gain_min_db, gain)
+    end
   end
-  let k = k + 1
+  let rising = 0
 end
 
 echo "gain_min_db = $&gain_min_db"

@@ -38,11 +38,16 @@ Cln  outn 0 2p
 
 .control
 * A linear sweep ends on 200 kHz, where a decade sweep stops short of it.
-* ngspice integrates the input-referred total through the output noise and
-* the gain, which here falls above the OTA's first pole; steps of 100 Hz
-* keep that error below 0.02 %.
+* ngspice's own integral (inoise_total) came out NaN for the drawn OTA,
+* whose input noise falls as 1/f over the band, so the input-referred
+* spectrum is integrated here by the trapezoidal rule on the 100 Hz grid.
 noise v(outp, outn) vac lin 1991 1k 200k
-let noise_uvrms = 1e6 * inoise_total
+setplot noise1
+let power = inoise_spectrum * inoise_spectrum
+let count = length(power)
+let step = frequency[1] - frequency[0]
+let area = (mean(power) * count - (power[0] + power[count - 1]) / 2) * step
+let noise_uvrms = 1e6 * sqrt(real(area))
 echo "noise_uvrms = $&noise_uvrms"
 .endc
 .end

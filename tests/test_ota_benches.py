@@ -213,15 +213,15 @@ def test_truncated_settle_output_fails():
         runner.read_settle(text, Path("ota_settle.log"))
 
 
-@pytest.mark.parametrize("drift, fails", [(0.99e-5, False), (1.01e-5, True)])
+@pytest.mark.parametrize("drift, fails", [(0.99 * runner.FINAL_TOLERANCE, False), (1.01 * runner.FINAL_TOLERANCE, True)])
 def test_final_value_must_hold(drift, fails):
-    # 0.5 V step from -0.85 V with d = 0: still moving by 1.01e-5 of it is too much
+    # 0.5 V step from -0.85 V with d = 0: still moving by 1.01 times the tolerance of it is too much
     def change(point):
         return {"v_check": point[0] + 0.5 - drift * 0.5} if point == (-0.85, 0, 0.5) else {}
 
     records = runner.read_settle(settle_log(change), Path("ota_settle.log"))
     if fails:
-        with pytest.raises(BenchError, match=r"start -0.85 V, step \+0.50 V: the output still moved by \+5.050e-06 V"):
+        with pytest.raises(BenchError, match=r"start -0.85 V, step \+0.50 V: the output still moved by \+5.050e-03 V"):
             runner.fractions(records, Path("ota_settle.log"))
     else:
         runner.fractions(records, Path("ota_settle.log"))

@@ -9,8 +9,8 @@ TITLE = "fc_ota: PMOS-input recycling folded-cascode OTA with its bias network"
 NOTES = (
     "Input halves M1A/M1B (inp) and M2A/M2B (inn) sit in their own n-well on net tail; MDUM are the pair's dummies.",
     "M3A/M3B are the mirror diodes, M4N/M4P their K-times outputs crossed to the folding nodes fn and fp.",
-    "M8N/M8P take vcmfb; MPB3 is the replica that gives cmfb_bias. Bias legs MB1 to MB4 copy iref.",
-    "MPB1C, MPB2C and MPB3C hold the reference diodes at the drain voltage of the devices they bias.",
+    "MCN/MCP sink part of the folding-node current under vcmfb; MCR, fed by MPB3, gives cmfb_bias. MB1, MB2, MB4 copy iref.",
+    "MPB1C and MPB2C hold the reference diodes at the drain voltage of the devices they bias.",
 )
 
 # name, model, drain, gate, source, bulk
@@ -18,14 +18,13 @@ DEVICES = (
     ("MB0",  "n", "iref",      "iref",      "vss",  "vss"),
     ("MB1",  "n", "vbp",       "iref",      "vss",  "vss"),
     ("MB2",  "n", "vbs",       "iref",      "vss",  "vss"),
-    ("MB3",  "n", "cmfb_bias", "iref",      "vss",  "vss"),
     ("MB4",  "n", "vbpc",      "iref",      "vss",  "vss"),
     ("MPB1", "p", "tail_ref",  "vbp",       "vdd",  "vdd"),
     ("MPB1C", "p", "vbp",      "vbpc",      "tail_ref", "vdd"),
     ("MPB2", "p", "src_ref",   "vbs",       "vdd",  "vdd"),
     ("MPB2C", "p", "vbs",      "vbpc",      "src_ref", "vdd"),
-    ("MPB3", "p", "rep_ref",   "cmfb_bias", "vdd",  "vdd"),
-    ("MPB3C", "p", "cmfb_bias", "vbpc",     "rep_ref", "vdd"),
+    ("MPB3", "p", "cmfb_bias", "vbs",       "vdd",  "vdd"),
+    ("MCR",  "n", "cmfb_bias", "cmfb_bias", "vss",  "vss"),
     ("MPB4", "p", "vbpc",      "vbpc",      "vdd",  "vdd"),
     ("MPB5", "p", "vbnc",      "vbs",       "vdd",  "vdd"),
     ("MB5",  "n", "vbnc",      "vbnc",      "vss",  "vss"),
@@ -45,8 +44,8 @@ DEVICES = (
     ("M6P",  "p", "outp",      "vbpc",      "sp",   "vdd"),
     ("M7N",  "p", "sn",        "vbs",       "vdd",  "vdd"),
     ("M7P",  "p", "sp",        "vbs",       "vdd",  "vdd"),
-    ("M8N",  "p", "sn",        "vcmfb",     "vdd",  "vdd"),
-    ("M8P",  "p", "sp",        "vcmfb",     "vdd",  "vdd"),
+    ("MCN",  "n", "fn",        "vcmfb",     "vss",  "vss"),
+    ("MCP",  "n", "fp",        "vcmfb",     "vss",  "vss"),
 )
 
 PORTS = (("inp", "ipin"), ("inn", "ipin"), ("outp", "opin"), ("outn", "opin"), ("vcmfb", "ipin"),

@@ -18,15 +18,14 @@ DEVICES = {
     "MB0":  ("nfet_01v8_lvt", "iref",      "iref",      "vss",  "vss"),
     "MB1":  ("nfet_01v8_lvt", "vbp",       "iref",      "vss",  "vss"),
     "MB2":  ("nfet_01v8_lvt", "vbs",       "iref",      "vss",  "vss"),
-    "MB3":  ("nfet_01v8_lvt", "cmfb_bias", "iref",      "vss",  "vss"),
     "MB4":  ("nfet_01v8_lvt", "vbpc",      "iref",      "vss",  "vss"),
     "MB5":  ("nfet_01v8_lvt", "vbnc",      "vbnc",      "vss",  "vss"),
     "MPB1": ("pfet_01v8_lvt", "tail_ref",  "vbp",       "vdd",  "vdd"),
     "MPB1C": ("pfet_01v8_lvt", "vbp",      "vbpc",      "tail_ref", "vdd"),
     "MPB2": ("pfet_01v8_lvt", "src_ref",   "vbs",       "vdd",  "vdd"),
     "MPB2C": ("pfet_01v8_lvt", "vbs",      "vbpc",      "src_ref", "vdd"),
-    "MPB3": ("pfet_01v8_lvt", "rep_ref",   "cmfb_bias", "vdd",  "vdd"),
-    "MPB3C": ("pfet_01v8_lvt", "cmfb_bias", "vbpc",     "rep_ref", "vdd"),
+    "MPB3": ("pfet_01v8_lvt", "cmfb_bias", "vbs",       "vdd",  "vdd"),
+    "MCR":  ("nfet_01v8_lvt", "cmfb_bias", "cmfb_bias", "vss",  "vss"),
     "MPB4": ("pfet_01v8_lvt", "vbpc",      "vbpc",      "vdd",  "vdd"),
     "MPB5": ("pfet_01v8_lvt", "vbnc",      "vbs",       "vdd",  "vdd"),
     "M0":   ("pfet_01v8_lvt", "tail",      "vbp",       "vdd",  "vdd"),
@@ -45,8 +44,8 @@ DEVICES = {
     "M6P":  ("pfet_01v8_lvt", "outp",      "vbpc",      "sp",   "vdd"),
     "M7N":  ("pfet_01v8_lvt", "sn",        "vbs",       "vdd",  "vdd"),
     "M7P":  ("pfet_01v8_lvt", "sp",        "vbs",       "vdd",  "vdd"),
-    "M8N":  ("pfet_01v8_lvt", "sn",        "vcmfb",     "vdd",  "vdd"),
-    "M8P":  ("pfet_01v8_lvt", "sp",        "vcmfb",     "vdd",  "vdd"),
+    "MCN":  ("nfet_01v8_lvt", "fn",        "vcmfb",     "vss",  "vss"),
+    "MCP":  ("nfet_01v8_lvt", "fp",        "vcmfb",     "vss",  "vss"),
 }
 
 # input pair, its two quad orders and its dummy
@@ -64,13 +63,13 @@ REGIONS = (
 
 # array: region, unit fingers (0 keeps devices whole), devices (bottom up)
 ARRAYS = (
-    ("bias_n",    "substrate", 0, ("MB1", "MB2", "MB0", "MB3", "MB4", "MB5")),
+    ("bias_n",    "substrate", 0, ("MB1", "MB2", "MB0", "MB4", "MB5", "MCR", "MCN", "MCP")),
     ("cascode_n", "substrate", 5, ("M5N", "M5P")),
     ("mirror",    "substrate", 5, ("M4P", "M3A", "M3B", "M4N")),
     (PAIR,        "pair",      4, ("M1A", "M1B", "M2A", "M2B")),
     ("tail",      "supply",    6, ("M0", "MPB1")),
-    ("source",    "supply",    6, ("M7N", "M7P", "M8N", "M8P", "MPB2", "MPB3", "MPB5")),
-    ("cascode_p", "supply",    6, ("M6N", "M6P", "MPB1C", "MPB2C", "MPB3C")),
+    ("source",    "supply",    6, ("M7N", "M7P", "MPB2", "MPB3", "MPB5")),
+    ("cascode_p", "supply",    6, ("M6N", "M6P", "MPB1C", "MPB2C")),
     ("bias_p",    "supply",    0, ("MPB4",)),
 )
 
@@ -78,7 +77,7 @@ ARRAYS = (
 TRUNKS = (
     ("inp", 1000), ("inn", 1000), ("ma", 1000), ("mb", 1000), ("fn", 1500), ("fp", 1500), ("outp", 1500),
     ("outn", 1500), ("sn", 1500), ("sp", 1500), ("tail", 2000), ("vbp", 1000), ("vbs", 1000), ("vbpc", 1000),
-    ("vbnc", 1000), ("cmfb_bias", 1000), ("tail_ref", 1000), ("src_ref", 1000), ("rep_ref", 1000), ("vcmfb", 1000), ("iref", 1000), ("vdd", 4000), ("vss", 4000),
+    ("vbnc", 1000), ("cmfb_bias", 1000), ("tail_ref", 1000), ("src_ref", 1000), ("vcmfb", 1000), ("iref", 1000), ("vdd", 4000), ("vss", 4000),
 )
 
 # nets with wide tracks

@@ -26,14 +26,13 @@ TOPOLOGY = {
     "MB0":   (NMOS, "iref",      "iref",      "vss",       "vss"),
     "MB1":   (NMOS, "vbp",       "iref",      "vss",       "vss"),
     "MB2":   (NMOS, "vbs",       "iref",      "vss",       "vss"),
-    "MB3":   (NMOS, "cmfb_bias", "iref",      "vss",       "vss"),
     "MB4":   (NMOS, "vbpc",      "iref",      "vss",       "vss"),
     "MPB1":  (PMOS, "tail_ref",  "vbp",       "vdd",       "vdd"),
     "MPB1C": (PMOS, "vbp",       "vbpc",      "tail_ref",  "vdd"),
     "MPB2":  (PMOS, "src_ref",   "vbs",       "vdd",       "vdd"),
     "MPB2C": (PMOS, "vbs",       "vbpc",      "src_ref",   "vdd"),
-    "MPB3":  (PMOS, "rep_ref",   "cmfb_bias", "vdd",       "vdd"),
-    "MPB3C": (PMOS, "cmfb_bias", "vbpc",      "rep_ref",   "vdd"),
+    "MPB3":  (PMOS, "cmfb_bias", "vbs",       "vdd",       "vdd"),
+    "MCR":   (NMOS, "cmfb_bias", "cmfb_bias", "vss",       "vss"),
     "MPB4":  (PMOS, "vbpc",      "vbpc",      "vdd",       "vdd"),
     "MPB5":  (PMOS, "vbnc",      "vbs",       "vdd",       "vdd"),
     "MB5":   (NMOS, "vbnc",      "vbnc",      "vss",       "vss"),
@@ -53,8 +52,8 @@ TOPOLOGY = {
     "M6P":   (PMOS, "outp",      "vbpc",      "sp",        "vdd"),
     "M7N":   (PMOS, "sn",        "vbs",       "vdd",       "vdd"),
     "M7P":   (PMOS, "sp",        "vbs",       "vdd",       "vdd"),
-    "M8N":   (PMOS, "sn",        "vcmfb",     "vdd",       "vdd"),
-    "M8P":   (PMOS, "sp",        "vcmfb",     "vdd",       "vdd"),
+    "MCN":   (NMOS, "fn",        "vcmfb",     "vss",       "vss"),
+    "MCP":   (NMOS, "fp",        "vcmfb",     "vss",       "vss"),
 }
 PORTS = ["inp", "inn", "outp", "outn", "vcmfb", "cmfb_bias", "iref", "vdd", "vss"]
 
@@ -90,11 +89,11 @@ class Candidate:
         """Current of one input device that feeds a folding node."""
         return self.tail / 2 if self.form == "plain" else self.tail / 4
 
-    def branch(self, cascode_ratio):
-        """Nominal current of each output branch."""
+    def branch(self, cascode_ratio, control=0.0):
+        """Nominal current of each output branch, with the current of the vcmfb device."""
         if self.form == "plain":
             return cascode_ratio * self.tail / 2
-        return (self.K - 1) * self.tail / 4
+        return (self.K - 1) * self.tail / 4 + control
 
 
 # ---------------------------------------------------------------------------
@@ -155,9 +154,18 @@ def size_candidate(tables, design, form, K, tail):
     corner = ota["sizing_corner"]
     candidate = Candidate(form=form, K=K, tail=tail, bias=ota["bias_ua"] * 1e-6)
     bias = candidate.bias
-    branch = candidate.branch(ota["cascode_ratio"])
     lengths, gm_id = ota["length_um"], ota["gm_id"]
     devices = candidate.devices
+
+    # the vcmfb devices at the folding nodes and their replica, in whole bias units
+    ratio = max(1, round(ota["cmfb_share"] * tail / 4 / bias))
+    vgs = vgs_at_gmid(tables, NMOS, corner, SMALL, lengths["cmfb"], gm_id["cmfb"], 0.3)
+    replica = Device(NMOS, lengths["cmfb"], fingers_for(tables, NMOS, corner, SMALL, lengths["cmfb"], bias, vgs, vgs),
+                     SMALL)
+    devices["MCR"] = replica
+    devices["MCN"] = devices["MCP"] = Device(NMOS, replica.length, replica.nf * ratio, SMALL)
+    control = ratio * bias
+    branch = candidate.branch(ota["cascode_ratio"], control)
 
     def signal(name, model, current, key, vds, finger=FINGER):
         vgs = vgs_at_gmid(tables, model, corner, finger, lengths[key], gm_id[key], vds)
@@ -170,7 +178,7 @@ def size_candidate(tables, design, form, K, tail):
     for name in ("M1B", "M2A", "M2B"):
         devices[name] = devices["M1A"]
     if form == "plain":
-        sink = branch + candidate.quarter
+        sink = branch + candidate.quarter - control
         signal("M4N", NMOS, sink, "mirror", 0.3)
         devices["M3A"] = Device(NMOS, lengths["mirror"], 1, FINGER)
     else:
@@ -187,7 +195,7 @@ def size_candidate(tables, design, form, K, tail):
     leg.nf = fingers_for(tables, NMOS, corner, SMALL, lengths["bias"], ota["iref_ua"] * 1e-6, vgs, vgs)
     devices["MB0"] = leg
     legs = Device(NMOS, leg.length, max(1, round(leg.nf * bias / (ota["iref_ua"] * 1e-6))), SMALL)
-    for name in ("MB1", "MB2", "MB3", "MB4"):
+    for name in ("MB1", "MB2", "MB4"):
         devices[name] = legs
 
     # tail: an integer multiple of its diode
@@ -197,32 +205,27 @@ def size_candidate(tables, design, form, K, tail):
     devices["MPB1"] = diode
     devices["M0"] = Device(PMOS, diode.length, diode.nf * round(tail / bias), FINGER)
 
-    # sources: units of the source diode, a fixed part and a part on vcmfb
+    # sources: whole units of the source diode; one unit feeds the replica
     vgs = vgs_at_gmid(tables, PMOS, corner, FINGER, lengths["source"], gm_id["source"], 0.3)
     unit = Device(PMOS, lengths["source"], fingers_for(tables, PMOS, corner, FINGER, lengths["source"], bias, vgs, 0.3),
                   FINGER)
     units = round(branch / bias)
-    fixed = max(1, round(units * ota["fixed_fraction"]))
-    if units - fixed < 1:
-        raise SizingFailure(f"{candidate.name}: {units} source units leave none for vcmfb", best=None)
     devices["MPB2"] = devices["MPB3"] = unit
     devices["MPB5"] = Device(PMOS, unit.length, unit.nf * ota["ncascode_diode_legs"], FINGER)
-    devices["M7N"] = devices["M7P"] = Device(PMOS, unit.length, unit.nf * fixed, FINGER)
-    devices["M8N"] = devices["M8P"] = Device(PMOS, unit.length, unit.nf * (units - fixed), FINGER)
+    devices["M7N"] = devices["M7P"] = Device(PMOS, unit.length, unit.nf * units, FINGER)
 
     # cascodes of the reference diodes at the density of M6
     cascode = devices["M6N"]
-    devices["MPB1C"] = devices["MPB2C"] = devices["MPB3C"] = \
-        Device(PMOS, cascode.length, max(1, round(cascode.nf * bias / branch)), FINGER)
+    devices["MPB1C"] = devices["MPB2C"] = Device(PMOS, cascode.length, max(1, round(cascode.nf * bias / branch)),
+                                                 FINGER)
 
     # cascode gate diodes, each at the sum of its cascode's drive and the drop it leaves below
     margin = ota["headroom_margin_v"]
     vds_low = abs(look(tables, NMOS, corner, FINGER, "vdsat", lengths["mirror"],
-                       vgs_for(tables, devices["M4N"], corner, branch + candidate.quarter, 0.3), 0.3)) + margin
+                       vgs_for(tables, devices["M4N"], corner, branch + candidate.quarter - control, 0.3), 0.3)) + margin
     vgs5 = vgs_for(tables, devices["M5N"], corner, branch, 0.3, vds_low)
     vsd_high = abs(look(tables, PMOS, corner, FINGER, "vdsat", lengths["source"],
-                        vgs_for(tables, devices["M7N"] if form == "plain" else unit, corner,
-                                bias if form != "plain" else branch, 0.3), 0.3)) + margin
+                        vgs_for(tables, unit, corner, bias, 0.3), 0.3)) + margin
     vsg6 = vgs_for(tables, devices["M6N"], corner, branch, 0.3, vsd_high)
     devices["MB5"] = diode_for(tables, NMOS, corner, lengths["ncascode_diode"], bias * ota["ncascode_diode_legs"],
                                vgs5 + vds_low)
@@ -247,11 +250,11 @@ def balance_gates(tables, design, candidate):
     ota = design["ota"]
     corners = [c for c in read_corners(design.get("limits", "signoff/first_integrator.limits.toml"))
                if c.name in ota["headroom_corners"]]
-    pairs = {"MB5": ("M4N", "M5N", DC_RANGE / -2), "MPB4": ("M7N", "M6N", DC_RANGE / 2)}
+    pairs = {"MB5": (("M4N", "MCN", "M5N"), DC_RANGE / -2), "MPB4": (("M7N", "M6N"), DC_RANGE / 2)}
 
     def worst(name, length, nf):
         candidate.devices[name] = Device(candidate.devices[name].model, length, nf, SMALL)
-        low, cascode, offset = pairs[name]
+        members, offset = pairs[name]
         least = math.inf
         for corner in corners:
             try:
@@ -259,7 +262,7 @@ def balance_gates(tables, design, candidate):
             except FinsizerError:
                 return -math.inf
             for row in headroom(tables, candidate, point, corner.name, DC_RANGE):
-                if row["device"] in (low, cascode) and abs(row["out_v"] - (point["vcm"] + offset)) < 1e-6:
+                if row["device"] in members and abs(row["out_v"] - (point["vcm"] + offset)) < 1e-6:
                     least = min(least, row["margin_v"])
         return least
 
@@ -312,47 +315,48 @@ def operating_point(tables, design, candidate, corner):
         tail = per_finger(tables, d["M0"], name, "id", vsg_t, vsd_tail)
     quarter = tail / (2 if candidate.form == "plain" else 4)
 
-    # sources at the reference's drive, folding nodes from the cascode gates
+    # sources at the reference's drive carry the branch; the cascodes set sn and fn
     vsg_s = vgs_for(tables, d["MPB2"], name, bias, vsd_ref)
     vgs_m = None if candidate.form == "plain" else diode_voltage(tables, d["M3A"], name, quarter)
-
-    fn = 0.25
-    for _ in range(8):
-        if candidate.form == "plain":
-            branch = ota["cascode_ratio"] * tail / 2
-            sink = branch + quarter
-            vgs_m = vgs_for(tables, d["M4N"], name, sink, fn)
-        else:
-            sink = per_finger(tables, d["M4N"], name, "id", vgs_m, fn)
-            branch = sink - quarter
-        if branch <= 0:
-            raise FinsizerError(f"{candidate.name}: the NMOS side sinks no branch current at {name}")
-        fn_new = vbnc - vgs_for(tables, d["M5N"], name, branch, max(vcm - fn, 0.05), fn)
-        if abs(fn_new - fn) < 1e-5:
-            fn = fn_new
-            break
-        fn = fn_new
     sn = vdd - 0.25
-    for _ in range(8):
+    for _ in range(12):
+        branch = per_finger(tables, d["M7N"], name, "id", vsg_s, vdd - sn)
         sn_new = vbpc + vgs_for(tables, d["M6N"], name, branch, max(sn - vcm, 0.05), vdd - sn)
         if abs(sn_new - sn) < 1e-5:
             sn = sn_new
             break
         sn = sn_new
+    fn = 0.25
+    for _ in range(12):
+        fn_new = vbnc - vgs_for(tables, d["M5N"], name, branch, max(vcm - fn, 0.05), fn)
+        if abs(fn_new - fn) < 1e-5:
+            fn = fn_new
+            break
+        fn = fn_new
 
-    # vcmfb: the sources carry the branch, M7 at the reference drive, M8 the rest
-    fixed = per_finger(tables, d["M7N"], name, "id", vsg_s, vdd - sn)
-    rest = branch - fixed
-    if rest <= 0:
-        raise FinsizerError(f"{candidate.name}: the fixed sources carry {fixed * 1e6:.1f} uA, more than the "
-                            f"branch's {branch * 1e6:.1f} uA at {name}, so vcmfb has no range")
-    vsg_cm = vgs_for(tables, d["M8N"], name, rest, vdd - sn)
+    # vcmfb: the vcmfb devices sink what the mirror outputs leave of the branch
+    if candidate.form == "plain":
+        vgs_m = vgs_at_current_fixed(tables, candidate, design, name, fn)
+    sink = per_finger(tables, d["M4N"], name, "id", vgs_m, fn)
+    control = branch + quarter - sink
+    if control <= 0:
+        raise FinsizerError(f"{candidate.name}: the mirror outputs sink {sink * 1e6:.1f} uA against a branch of "
+                            f"{branch * 1e6:.1f} uA at {name}, so vcmfb has no range")
+    vgs_cm = vgs_for(tables, d["MCN"], name, control, fn)
+    cmfb_bias = diode_voltage(tables, d["MCR"], name, bias)
 
     supply = tail + 2 * branch + (4 + ota["ncascode_diode_legs"]) * bias
     return {"vdd": vdd, "temp": corner.temp, "vcmi": vcmi, "vcm": vcm, "vbnc": vbnc, "vbpc": vbpc, "tail_node": node,
-            "vsg_tail": vsg_t, "vsg_in": vsg_in, "vgs_mirror": vgs_m, "vsg_source": vsg_s, "vsg_vcmfb": vsg_cm,
-            "fn": fn, "sn": sn, "tail": tail, "quarter": quarter, "sink": sink, "branch": branch,
-            "fixed": fixed, "supply": supply, "cmfb_bias": vdd - vsg_s, "vcmfb": vdd - vsg_cm}
+            "vsg_tail": vsg_t, "vsg_in": vsg_in, "vgs_mirror": vgs_m, "vsg_source": vsg_s, "fn": fn, "sn": sn,
+            "tail": tail, "quarter": quarter, "sink": sink, "branch": branch, "control": control, "supply": supply,
+            "cmfb_bias": cmfb_bias, "vcmfb": vgs_cm}
+
+
+def vgs_at_current_fixed(tables, candidate, design, corner, fn):
+    """Gate drive of the plain form's sinks, which carry their nominal current."""
+    ota = design["ota"]
+    nominal = candidate.branch(ota["cascode_ratio"]) + candidate.quarter
+    return vgs_for(tables, candidate.devices["M4N"], corner, nominal, fn)
 
 
 def diode_voltage(tables, device, corner, current):
@@ -393,11 +397,11 @@ def side(tables, candidate, point, corner, out):
     m5 = small(d["M5N"], vgs5, max(out - fn, 0.0), fn)
     m6 = small(d["M6N"], vsg6, max(sn - out, 0.0), vdd - sn)
     m7 = small(d["M7N"], point["vsg_source"], vdd - sn)
-    m8 = small(d["M8N"], vdd - point["vcmfb"], vdd - sn)
+    mc = small(d["MCN"], point["vcmfb"], fn)
 
-    r_fold = 1 / (m4["gds"] + m1["gds"])
+    r_fold = 1 / (m4["gds"] + m1["gds"] + mc["gds"])
     r_n = 1 / m5["gds"] + r_fold + (m5["gm"] + m5["gmbs"]) * r_fold / m5["gds"]
-    r_src = 1 / (m7["gds"] + m8["gds"])
+    r_src = 1 / m7["gds"]
     r_p = 1 / m6["gds"] + r_src + (m6["gm"] + m6["gmbs"]) * r_src / m6["gds"]
 
     if candidate.form == "plain":
@@ -410,13 +414,13 @@ def side(tables, candidate, point, corner, out):
         gm = m1["gm"] + m1a["gm"] * m4["gm"] / m3["gm"]
         c_mirror = m3["cgg"] + m4["cgg"] + m3["cdd"] + m1a["cdd"]
         mirror_pole = m3["gm"] / (2 * math.pi * c_mirror)
-    c_fold = m4["cdd"] + m1["cdd"] + m5["css"] + m5["cgs"]
-    c_source = m7["cdd"] + m8["cdd"] + m6["css"] + m6["cgs"]
+    c_fold = m4["cdd"] + m1["cdd"] + mc["cdd"] + m5["css"] + m5["cgs"]
+    c_source = m7["cdd"] + m6["css"] + m6["cgs"]
     return {"r_out": r_n * r_p / (r_n + r_p), "gm": gm,
             "fold_pole": (m5["gm"] + m5["gmbs"]) / (2 * math.pi * c_fold),
             "source_pole": (m6["gm"] + m6["gmbs"]) / (2 * math.pi * c_source),
             "mirror_pole": mirror_pole, "c_out": m5["cdd"] + m6["cdd"],
-            "c_in": 2 * m1["cgg"], "m1": m1, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8}
+            "c_in": 2 * m1["cgg"], "m1": m1, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "mc": mc}
 
 
 def gain_db(tables, candidate, point, corner, differential):
@@ -439,7 +443,7 @@ def headroom(tables, candidate, point, corner, swing):
                 ("M5N", point["vbnc"] - fn, out - fn, fn),
                 ("M6N", sn - point["vbpc"], sn - out, vdd - sn),
                 ("M7N", point["vsg_source"], vdd - sn, 0.0),
-                ("M8N", vdd - point["vcmfb"], vdd - sn, 0.0)):
+                ("MCN", point["vcmfb"], fn, 0.0)):
             vdsat = abs(look(tables, d[device].model, corner, d[device].finger, "vdsat", d[device].length,
                              vgs, max(vds, 0.0), vsb))
             rows.append({"device": device, "out_v": round(out, 4), "vds_v": round(vds, 4),
@@ -478,7 +482,7 @@ def noise_uvrms(tables, candidate, point, corner, band):
     """Thermal input noise, integrated over the band (flicker noise left out)."""
     centre = side(tables, candidate, point, corner, point["vcm"])
     four_kt = 4 * BOLTZMANN * (point["temp"] + 273.15) * GAMMA
-    current = centre["m1"]["gm"] + centre["m4"]["gm"] + centre["m7"]["gm"] + centre["m8"]["gm"]
+    current = centre["m1"]["gm"] + centre["m4"]["gm"] + centre["m7"]["gm"] + centre["mc"]["gm"]
     if candidate.form != "plain":
         current += candidate.K ** 2 * (centre["m1"]["gm"] + centre["m4"]["gm"] / candidate.K)
     density = 2 * four_kt * current / centre["gm"] ** 2
@@ -621,13 +625,14 @@ def check_budget(candidate, design):
     """(K + 1) I_t / 2 plus the bias network within the supply row, at the nominal currents."""
     ota = design["ota"]
     bias = (4 + ota["ncascode_diode_legs"]) * candidate.bias
+    control = candidate.devices["MCN"].nf / candidate.devices["MCR"].nf * candidate.bias
     if candidate.form == "plain":
         core = candidate.tail + 2 * candidate.branch(ota["cascode_ratio"])
     else:
-        core = (candidate.K + 1) * candidate.tail / 2
+        core = (candidate.K + 1) * candidate.tail / 2 + 2 * control
     total = core + bias
     if total > ota["supply_ma"] * 1e-3:
-        raise SizingFailure(f"{candidate.name}: {'(K + 1) I_t/2' if candidate.form != 'plain' else 'I_t + 2 I_c'} "
+        raise SizingFailure(f"{candidate.name}: {'(K + 1) I_t/2 + 2 I_cm' if candidate.form != 'plain' else 'I_t + 2 I_c'} "
                             f"= {core * 1e6:.0f} uA plus {bias * 1e6:.0f} uA of bias is {total * 1e6:.0f} uA, "
                             f"over {ota['supply_ma']} mA", best=None)
     return total
@@ -702,7 +707,8 @@ def candidates(design):
             rows.append(("plain", 0, math.floor(budget / share / bias) * bias))
         else:
             for K in ota["recycling_k"]:
-                rows.append(("recycling", K, math.floor(budget / ((K + 1) / 2) / bias) * bias))
+                share = (K + 1) / 2 + ota["cmfb_share"] / 2
+                rows.append(("recycling", K, math.floor(budget / share / bias) * bias))
     return rows
 
 
