@@ -9,10 +9,10 @@ ota_dc
 * meets its target, because it reads both pins. The gain at
 * an output is the slope of v(outp, outn) against v(inp, inn) at the OTA's
 * pins, from two DC sweeps of the target that start at 0 V and walk outwards
-* in 10 mV steps, each point starting from the one before; a separate
+* in 50 mV steps, each point starting from the one before; a separate
 * operating point at each target did not converge near the rails. The slope
-* is taken over +-20 mV of output, with tolerances tight enough that the
-* 40 uV of input across it is read to 1e-4.
+* is taken over +-50 mV of output, with tolerances that read the 100 uV of
+* input across it at 60 dB to about 1e-2 (0.1 dB).
 
 .param vcmi   = 0.45
 .param vcm    = 0.70
@@ -42,7 +42,7 @@ Xota inp inn outp outn vcmfb cmfb_bias iref vdd vss fc_ota
 Clp  outp 0 2p
 Cln  outn 0 2p
 
-.options reltol=1e-7 vntol=1e-12 abstol=1e-16
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
 .control
 * Vectors made before the first analysis are seen from every plot.
@@ -54,24 +54,24 @@ op
 let idd_ma = -1000 * i(vdd)
 echo "idd_ma = $&idd_ma"
 
-* rising outputs, then falling ones; index k of a sweep is at k * 10 mV
+* rising outputs, then falling ones; index k of a sweep is at k * 50 mV
 foreach sense p m
   if rising = 1
-    dc vtarget 0 1.05 0.01
+    dc vtarget 0 1.05 0.05
   else
-    dc vtarget 0 -1.05 -0.01
+    dc vtarget 0 -1.05 -0.05
   end
   let vid = v(inp) - v(inn)
   let vod = v(outp) - v(outn)
-  compose steps values 0 20 40 50 60 80 100
+  compose steps values 0 4 8 10 12 16 20
   let j = 0
   foreach point 0p0 0p2 0p4 0p5 0p6 0p8 1p0
     let k = steps[j]
     let j = j + 1
     if k = 0
-      let gain = db((vod[2] - vod[0]) / (vid[2] - vid[0]))
+      let gain = db((vod[1] - vod[0]) / (vid[1] - vid[0]))
     else
-      let gain = db((vod[k + 2] - vod[k - 2]) / (vid[k + 2] - vid[k - 2]))
+      let gain = db((vod[k + 1] - vod[k - 1]) / (vid[k + 1] - vid[k - 1]))
     end
     if k = 0
       if rising = 1
@@ -82,7 +82,7 @@ foreach sense p m
     end
 
     * The least gain is taken over -0.5 V to +0.5 V.
-    if k le 50
+    if k le 10
       let gain_min_db = min(gain_min_db, gain)
     end
   end

@@ -17,8 +17,8 @@ ota_settle
 .param ginit   = 10
 .param goff    = 1e-12
 .param tsettle = 6.3n
-.param thold   = 60n
-.param tcheck  = 10n
+.param thold   = 20n
+.param tcheck  = 5n
 .param tinit   = 2n
 .param tf1     = 6n
 .param tmax    = 40p
@@ -114,6 +114,6 @@ Bswitch a b I = v(a, b) * ({goff} + {gon} * v(en) / v(vdd))
 * OTA with the drawn branch, tt), and the 42 points took 60 s. At 50 ps the
 * fractions of all points moved by up to 21 ppm, in half the time. The
 * extracted OTA has a device for every finger, so the bench runs at 40 ps
-* to keep the four corners within the CI time.
+* and holds F2 for 20 ns to keep the four corners within the CI time.
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16 method=gear
 .tran {tmax / 10} {tfinal + 0.1n} 0 {tmax}

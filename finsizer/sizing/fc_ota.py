@@ -472,10 +472,15 @@ def ac_figures(tables, candidate, point, corner, load_f):
 
 
 def slew_current(candidate, point):
-    """Differential output current available while slewing (both sides together)."""
+    """Output current available while slewing, both sides together.
+
+    With the pair steered fully, one side sinks (K + 1) I_t/4 and the other,
+    whose cascode is off, takes the whole branch, (K - 1) I_t/4 plus the
+    current of its vcmfb device.
+    """
     if candidate.form == "plain":
         return point["tail"]
-    return candidate.K * point["tail"] / 2
+    return candidate.K * point["tail"] / 2 + point["control"]
 
 
 def noise_uvrms(tables, candidate, point, corner, band):
@@ -550,9 +555,11 @@ def settle_fractions(phase, starts, steps, tail=40e-9, dt_fast=5e-12, dt_slow=20
             time += dt
         return state
 
+    # RK4 holds for steps below about 2.8 time constants; the switch and Cs set the fastest
+    fastest = phase.r_switch * phase.cs * phase.cp / (phase.cs + phase.cp)
     reading = phase.edge + phase.settle
-    at_reading = advance(state, 0.0, reading, dt_fast)
-    final = advance(at_reading, reading, reading + tail, dt_slow)
+    at_reading = advance(state, 0.0, reading, min(dt_fast, fastest))
+    final = advance(at_reading, reading, reading + tail, min(dt_slow, fastest))
     fraction = (at_reading[2] - vy) / (final[2] - vy)
     return fraction.reshape(len(starts), len(steps))
 
@@ -733,7 +740,7 @@ def size_ota(tables, design, corners, r_switch):
     if not low <= vcmi <= high:
         raise FinsizerError(f"[levels] vcmi = {vcmi} V is outside {low} to {high} V")
 
-    report, chosen = [], None
+    report, chosen, ranked = [], None, None
     for form, K, tail in candidates(design):
         entry = {"form": form, "K": K, "tail_ua": round(tail * 1e6, 3)}
         try:
@@ -751,8 +758,23 @@ def size_ota(tables, design, corners, r_switch):
             report.append(entry)
             continue
         report.append(entry)
-        if form in ota["drawn_forms"] and (chosen is None or rank(entry) > rank(chosen[0])):
+        if form in ota["drawn_forms"] and (ranked is None or rank(entry) > rank(ranked[0])):
+            ranked = (entry, candidate)
+        if form == "recycling" and K == ota.get("drawn_k"):
             chosen = (entry, candidate)
+
+    # the design file may name the K that is drawn, after ngspice has judged the candidates
+    if "drawn_k" in ota:
+        if chosen is None:
+            raise FinsizerError(f"[ota] drawn_k = {ota['drawn_k']} names no recycling candidate that passes the "
+                                f"sizing checks")
+        chosen[0]["chosen_by"] = "drawn_k of the design file"
+        if ranked is not None and ranked[0] is not chosen[0]:
+            chosen[0]["ranked_first"] = f"{ranked[0]['form']} K={ranked[0]['K']}"
+    else:
+        chosen = ranked
+        if chosen is not None:
+            chosen[0]["chosen_by"] = "predicted margin on loop_sfdr"
     if chosen is None:
         raise FinsizerError("no OTA candidate that the schematic can draw passes the sizing checks: " +
                             "; ".join(f"{e['form']} K={e['K']}: {e.get('refused', e.get('misses'))}" for e in report))
@@ -769,7 +791,8 @@ def ota_cell(entry, candidate):
     devices, values = devices_entry(candidate)
     return {"ports": PORTS, "values": values, "devices": devices, "form": entry["form"], "K": entry["K"],
             "tail_ua": entry["tail_ua"], "targets": entry["targets"], "predicted": entry["predicted"],
-            "headroom": entry["headroom"], "misses": entry["misses"]}
+            "headroom": entry["headroom"], "misses": entry["misses"], "chosen_by": entry["chosen_by"],
+            "ranked_first": entry.get("ranked_first")}
 
 
 # ---------------------------------------------------------------------------
