@@ -59,7 +59,8 @@ build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout/*.py fin
 
 compare: build/compare/ron.json
 
-build/compare/ron.json: build/gds/.done benches/tgate_ron.sp $(wildcard benches/sampler_*) finsizer/compare.py
+build/compare/ron.json: build/gds/.done benches/tgate_ron.sp $(wildcard benches/sampler_* benches/ota_*) \
+                        finsizer/compare.py finsizer/modulator.py
 	$(FINSIZER) compare --extracted
 
 # plots of the datasheets, committed under doc/
@@ -67,6 +68,8 @@ doc: compare
 	$(PYTHON) -c "from finsizer.lookup import plot_gmid; plot_gmid('build/tables', 'doc/gmid_tt.png')"
 	cp build/compare/ron.png doc/tgate_ron.png
 	cp build/compare/sfdr_spectra.png doc/sampling_branch_spectra.png
+	cp build/compare/fc_ota_bode.png build/compare/fc_ota_gain.png build/compare/fc_ota_settled.png \
+	   build/compare/fc_ota_loop.png doc/
 	$(PYTHON) -c "from finsizer.layout.picture import layout_picture; \
 	    layout_picture('build/gds/sampling_branch.gds', 'doc/sampling_branch_layout.png')"
 

@@ -1,15 +1,24 @@
 # ---------------------------------------------------------------------------
-# test_compare.py   On-resistance agreement: band, parsing and the run
+# test_compare.py   Agreement of the gates, the branch and the OTA
 # ---------------------------------------------------------------------------
 
 import json
 import math
+import shutil
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from finsizer import compare
 from finsizer.errors import FinsizerError
+from finsizer.sizing_file import read_sizing
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import ota_settle as runner  # noqa: E402
 
 CASES = Path("tests/cases/compare")
 LISTED_MISSES = Path("tests/cases/compare/listed_misses.txt")
@@ -223,3 +232,319 @@ def test_extracted_sfdr_missing_a_corner_fails():
 def test_extracted_sfdr_at_every_corner_of_the_run():
     rows = branch_run()["sfdr"]
     assert all(row["extracted"] >= compare.sfdr_limit() for row in rows)
+
+
+# ---------------------------------------------------------------------------
+# OTA: recorded runs
+# ---------------------------------------------------------------------------
+
+OTA       = CASES / "ota"
+STAND_IN  = Path("tests/cases/ota/linear_ota.spice")
+BANDED    = ("gain_min_db", "gbw_mhz", "pm_deg", "slew_vus", "idd_ma", "unsettled_largest", "loop_sfdr_db")
+PREDICTED = {"gain_min_db": 56.4, "gbw_mhz": 347.4, "pm_deg": 62.1, "slew_vus": 338.0, "idd_ma": 1.0428,
+             "unsettled_largest": 0.059133, "loop_sfdr_db": 59.37, "noise_uvrms": 3.619, "loop_sndr_db": 59.2,
+             "loop_peak_v": 0.8545}
+
+
+def ota_sizing(tt=None, **corners):
+    return {"cells": {"fc_ota": {"predicted": {"tt": dict(PREDICTED, **(tt or {})), **corners}}}}
+
+
+def recorded_runs():
+    return {"tt": {bench: compare.read_ota_run(OTA / bench / "tt", bench) for bench in compare.OTA_LOGS}}
+
+
+def test_read_the_recorded_run_of_every_bench():
+    runs = recorded_runs()["tt"]
+    assert runs["ota_dc"].values["gain_min_db"] == 55.5531 and runs["ota_dc"].values["idd_ma"] == 1.15109
+    assert len([name for name in runs["ota_dc"].values if name.startswith("gain_db_")]) == 13
+    assert runs["ota_ac"].values == {"gbw_mhz": 283.663, "pm_deg": 62.0559}
+    assert runs["ota_slew"].values["slew_vus"] == 212.447
+    assert runs["ota_noise"].values == {"noise_uvrms": 8.02981}
+    assert len(compare.settled_points(runs["ota_settle"].values)) == 42
+    assert all(run.fault is None for name, run in runs.items() if name != "ota_settle")
+    assert "has a fraction of 1.01372542" in runs["ota_settle"].fault
+
+
+def test_figures_of_the_recorded_runs():
+    values, missing = compare.ota_values(recorded_runs()["tt"])
+    # the worst 0.75 V step is +-0.75 V from -+0.85 V, settled to 0.79360282
+    assert values["unsettled_largest"] == pytest.approx(1 - 0.79360282, abs=1e-9)
+    assert values["gbw_mhz"] == 283.663 and values["noise_uvrms"] == 8.02981
+    assert set(missing) == {"loop_sfdr_db", "loop_sndr_db", "loop_peak_v"}
+    assert "ota_settle at tt gave no loop_sfdr_db" in missing["loop_sfdr_db"]
+
+
+def test_an_error_voids_the_figures_of_a_deck():
+    # ota_dc at ff_cold: a negative slope stopped ngspice's db() after every point was printed
+    run = compare.read_ota_run(CASES / "ota_void/ota_dc/ff_cold", "ota_dc")
+    assert run.values == {} and run.fault == "Error: argument out of range for db"
+    runs = dict(recorded_runs()["tt"], ota_dc=run)
+    values, missing = compare.ota_values(runs)
+    assert "gain_min_db" not in values and "idd_ma" not in values
+    assert missing["idd_ma"] == "ota_dc at ff_cold gave no idd_ma: Error: argument out of range for db"
+
+
+def test_garbled_ota_figure_fails():
+    with pytest.raises(FinsizerError, match=r"run.log: gain_min_db = '55.S531' is not a number"):
+        compare.read_ota_run(CASES / "ota_garbled/ota_dc/tt", "ota_dc")
+
+
+def test_missing_ota_log_fails(tmp_path):
+    with pytest.raises(FinsizerError, match=r"ota_ac/tt/run.log: missing"):
+        compare.read_ota_run(tmp_path / "ota_ac/tt", "ota_ac")
+
+
+def test_a_run_that_gave_no_value_is_a_listed_miss():
+    runs = recorded_runs()
+    rows = compare.ota_agreement(ota_sizing(), {"tt": compare.ota_values(runs["tt"])})
+    row = next(row for row in rows if row["figure"] == "loop_sfdr_db")
+    assert (row["verdict"], row["within"], row["schematic"]) == ("no value", False, None)
+    assert "fraction of 1.01372542" in row["reason"]
+    assert "- loop_sfdr_db: ota_settle at tt gave no loop_sfdr_db" in compare.ota_report(rows)
+
+
+def test_settled_figure_names():
+    points = compare.settled_points({"settled_m0p85_p0p75": 0.9, "settled_0p00_m0p10": 0.99, "settled_p0p85_m0p60": 0.98,
+                                     "unsettled_largest": 0.1})
+    assert points == {(-0.85, 0.75): 0.9, (0.0, -0.1): 0.99, (0.85, -0.6): 0.98}
+
+
+@pytest.mark.parametrize("first, second", [(0.80, 0.90), (0.90, 0.80), (1.02, 0.99), (0.99, 1.02)])
+def test_unsettled_fraction_takes_the_worst_of_the_largest_step_in_either_order(first, second):
+    # a smaller step that settles worse does not count
+    settled = {(-0.85, -0.75): first, (0.85, 0.75): second, (0.0, 0.75): 0.995, (0.0, -0.1): 0.5}
+    unsettled, start, step = compare.unsettled_largest(settled)
+    assert unsettled == pytest.approx(max(abs(1 - first), abs(1 - second)))
+    assert (start, step) == ((-0.85, -0.75) if abs(1 - first) > abs(1 - second) else (0.85, 0.75))
+
+
+def test_unsettled_fraction_without_points_fails():
+    with pytest.raises(FinsizerError, match="no settled fraction"):
+        compare.unsettled_largest({})
+
+
+# ---------------------------------------------------------------------------
+# OTA: bands
+# ---------------------------------------------------------------------------
+
+# (figure, schematic, predicted just inside, just past) above and below: 2.99 and 3.01 dB, 19.9 and 20.1 %,
+# 6.9 and 7.1 deg, 9.9 and 10.1 %, 29.9 and 30.1 %, 4.9 and 5.1 dB
+BAND_CASES = [
+    ("gain_min_db",       55.0,  57.99,  58.01),
+    ("gain_min_db",       55.0,  52.01,  51.99),
+    ("gbw_mhz",           300.0, 359.7,  360.3),
+    ("gbw_mhz",           300.0, 240.3,  239.7),
+    ("pm_deg",            62.0,  68.9,   69.1),
+    ("pm_deg",            62.0,  55.1,   54.9),
+    ("slew_vus",          200.0, 239.8,  240.2),
+    ("slew_vus",          200.0, 160.2,  159.8),
+    ("idd_ma",            1.1,   1.2089, 1.2111),
+    ("idd_ma",            1.1,   0.9911, 0.9889),
+    ("unsettled_largest", 0.1,   0.1299, 0.1301),
+    ("unsettled_largest", 0.1,   0.0701, 0.0699),
+    ("loop_sfdr_db",      70.0,  74.9,   75.1),
+    ("loop_sfdr_db",      70.0,  65.1,   64.9),
+]
+
+
+def held_row(figure, predicted, schematic, corner="tt"):
+    values = dict(PREDICTED, **{figure: schematic})
+    sizing = ota_sizing({figure: predicted})
+    sizing["cells"]["fc_ota"]["predicted"][corner] = dict(PREDICTED, **{figure: predicted})
+    rows = compare.ota_agreement(sizing, {"tt": (values, {}), corner: (values, {})})
+    return next(row for row in rows if row["figure"] == figure and row["corner"] == corner)
+
+
+@pytest.mark.parametrize("figure, schematic, inside, past", BAND_CASES)
+def test_band_just_inside_and_just_past(figure, schematic, inside, past):
+    row = held_row(figure, inside, schematic)
+    assert (row["held"], row["within"], row["verdict"]) == (True, True, "within")
+    row = held_row(figure, past, schematic)
+    assert (row["held"], row["within"], row["verdict"]) == (True, False, "outside")
+    assert "against a band of" in row["reason"]
+
+
+def test_errors_against_a_hand_calculation():
+    # GBW 347.4 against 283.7 is +22.45 %; gain 56.4 against 55.55 is +0.85 dB
+    assert held_row("gbw_mhz", 347.4, 283.7)["error"] == pytest.approx(22.453, abs=1e-3)
+    assert held_row("gain_min_db", 56.4, 55.55)["error"] == pytest.approx(0.85, abs=1e-9)
+
+
+def test_other_corners_are_reported_not_banded():
+    row = held_row("gbw_mhz", 600.0, 300.0, corner="ss_cold")
+    assert (row["held"], row["within"], row["verdict"]) == (False, None, "reported")
+    assert row["error"] == pytest.approx(100.0)
+
+
+def test_figures_without_a_band_are_reported():
+    row = held_row("noise_uvrms", 3.6, 8.0)
+    assert (row["held"], row["within"], row["verdict"]) == (False, None, "reported")
+
+
+def test_no_prediction_is_a_miss():
+    row = held_row("loop_sfdr_db", None, 60.0)
+    assert (row["within"], row["verdict"]) == (False, "no prediction")
+
+
+def test_missing_predictions_fail():
+    simulated = {"tt": (dict(PREDICTED), {})}
+    with pytest.raises(FinsizerError, match="holds no predictions of fc_ota"):
+        compare.ota_agreement({"cells": {}}, simulated)
+    sizing = ota_sizing()
+    del sizing["cells"]["fc_ota"]["predicted"]["tt"]["gbw_mhz"]
+    with pytest.raises(FinsizerError, match="fc_ota at tt holds no gbw_mhz"):
+        compare.ota_agreement(sizing, simulated)
+    with pytest.raises(FinsizerError, match="no prediction of fc_ota at corner ss_hot"):
+        compare.ota_agreement(ota_sizing(), dict(simulated, ss_hot=simulated["tt"]))
+
+
+def test_no_simulation_at_tt_fails():
+    with pytest.raises(FinsizerError, match="no simulation of fc_ota at tt"):
+        compare.ota_agreement(ota_sizing(ss_hot=PREDICTED), {"ss_hot": (dict(PREDICTED), {})})
+
+
+# ---------------------------------------------------------------------------
+# OTA: extracted figures of a sign-off report
+# ---------------------------------------------------------------------------
+
+def test_extracted_rows_of_a_report():
+    found = compare.ota_extracted(CASES / "ota_report/report.json")
+    # gbw has only a schematic figure, the sfdr row is not the OTA's
+    assert found == {"gain_min_db": {"row": "dc_gain", "value": 55.1, "where": "ss_hot"},
+                     "loop_sfdr_db": {"row": "loop_sfdr", "value": 64.2, "where": "tt"}}
+    rows = compare.ota_agreement(ota_sizing(), {"tt": (dict(PREDICTED), {})}, found)
+    text = compare.ota_report(rows, extracted_asked=True)
+    assert "| gain_min_db | dB | 56.4 | 56.4 | +0.00 dB | 3 dB | within | 55.1 at ss_hot |" in text
+    assert "| gbw_mhz | MHz | 347.4 | 347.4 | +0.00 % | 20 % | within | not run |" in text
+
+
+def test_missing_report_is_not_run(tmp_path):
+    assert compare.ota_extracted(tmp_path / "report.json") == {}
+
+
+def test_garbled_report_figure_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"spec.dc_gain": "5S.1"}, "checks": {}}))
+    with pytest.raises(FinsizerError, match=r"report.json: figure spec.dc_gain = '5S.1' is not a finite number"):
+        compare.ota_extracted(path)
+
+
+# ---------------------------------------------------------------------------
+# OTA: Bode deck and loop
+# ---------------------------------------------------------------------------
+
+def two_pole(gm, gain, load, pole2, frequency):
+    """(gain dB, phase deg) of gain/((1 + s/p1)(1 + s/p2)), p1 from gm/gain and the load."""
+    pole1 = gm / gain / (2 * math.pi * load)
+    magnitude = gain / math.hypot(1, frequency / pole1) / math.hypot(1, frequency / pole2)
+    return 20 * math.log10(magnitude), -math.degrees(math.atan(frequency / pole1) + math.atan(frequency / pole2))
+
+
+def test_bode_deck_on_the_stand_in(tmp_path, monkeypatch):
+    # 2.5 mS into 2 pF with a second pole at 400 MHz: 60 dB, the first pole at 199 kHz, unity near 181 MHz
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    lines = (BENCHES / "ota_bode.sp").read_text().splitlines()
+    deck = [lines[0], ".param vdd = 1.5", f'.include "{STAND_IN.resolve()}"', ".param ota_gm = 2.5e-3",
+            ".param ota_pole2 = 400e6", *lines[1:]]
+    runner.simulate(tmp_path, "ota_bode", "\n".join(deck) + "\n")
+    frequency, gain_db, phase_deg = compare.read_bode(tmp_path / "bode.txt")
+    for point in (1e3, 1e6, 100e6, 181e6, 1e9):
+        k = int(np.argmin(np.abs(frequency - point)))
+        expected_gain, expected_phase = two_pole(2.5e-3, 1000, 2e-12, 400e6, frequency[k])
+        assert gain_db[k] == pytest.approx(expected_gain, abs=0.05), point
+        assert phase_deg[k] == pytest.approx(expected_phase, abs=0.5), point
+
+
+def test_garbled_bode_curve_fails(tmp_path):
+    path = tmp_path / "bode.txt"
+    path.write_text(" frequency gain_db phase_deg\n 1.0e+00 6.0e+01 -1.0e-04\n 1.1e+00 6.O e+01\n")
+    with pytest.raises(FinsizerError, match=r"bode.txt: line 3 .* does not parse"):
+        compare.read_bode(path)
+    with pytest.raises(FinsizerError, match="missing"):
+        compare.read_bode(tmp_path / "none.txt")
+
+
+def test_predicted_curves_give_the_predicted_loop_figures(built_sizing):
+    """The modulator on the curves that the report plots, against the sizing's own loop figures."""
+    predictions = compare.ota_predictions(read_sizing(built_sizing))
+    predicted = predictions["tt"]
+    if predicted["loop_sfdr_db"] is None:
+        pytest.fail("the sizing result gives no loop_sfdr_db at tt")
+    _, _, found = compare.loop_spectrum(*compare.predicted_curves(predictions))
+    assert found.sfdr_db == pytest.approx(predicted["loop_sfdr_db"], abs=0.1)
+    assert found.sndr_db == pytest.approx(predicted["loop_sndr_db"], abs=0.1)
+
+
+def test_prediction_without_curves_fails():
+    with pytest.raises(FinsizerError, match="fc_ota at tt holds no settled fractions"):
+        compare.predicted_curves(ota_sizing()["cells"]["fc_ota"]["predicted"])
+    predicted = {"tt": {"settled": {"-0.85 -0.75": 0.9, "+0.85 +0.75": 0.9}, "gain_curve_db": {"+0.0": "5S"}}}
+    with pytest.raises(FinsizerError, match="do not fill a grid"):
+        compare.predicted_curves(predicted)
+    predicted["tt"]["settled"].update({"-0.85 +0.75": 0.9, "+0.85 -0.75": 0.9})
+    with pytest.raises(FinsizerError, match="gain curve of fc_ota at tt holds a value that is not a number"):
+        compare.predicted_curves(predicted)
+
+
+def test_simulated_curves_with_a_fraction_above_1_are_refused(tmp_path):
+    folder = tmp_path / "ota_settle/tt"
+    shutil.copytree(OTA / "ota_settle/tt", folder)
+    run = compare.read_ota_run(folder, "ota_settle")
+    with pytest.raises(FinsizerError, match="fraction of 1.01372542"):
+        compare.simulated_curves(run)
+    assert compare.read_fractions(folder / "fractions.txt")[0.0, -0.75] == 1.01372542
+
+
+# ---------------------------------------------------------------------------
+# The run of finsizer compare: OTA
+# ---------------------------------------------------------------------------
+
+OTA_MISSES = {
+    "gbw_mhz":           "listed miss: the schematic gives 283.7 MHz at tt against 347.4 MHz predicted (+22.5 %)",
+    "slew_vus":          "listed miss: the schematic gives 212.4 V/us at tt against 338 V/us predicted (+59.1 %)",
+    "unsettled_largest": "listed miss: the schematic leaves 0.206 of the 0.75 V step from +-0.85 V unsettled at tt "
+                         "against 0.059 predicted (-71 %)",
+    "loop_sfdr_db":      "listed miss: ota_settle gives no loop SFDR at tt, because the modulator refuses the "
+                         "settled fraction of 1.0137 at start 0 V, step -0.75 V",
+}
+
+
+def ota_run():
+    path = Path("build/compare/ota.json")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make test runs finsizer compare first")
+    return json.loads(path.read_text())
+
+
+def test_ota_run_covers_every_figure_at_every_corner():
+    data = ota_run()
+    pairs = {(row["figure"], row["corner"]) for row in data["rows"]}
+    assert pairs == {(figure.name, corner) for figure in compare.OTA_FIGURES for corner in compare.OTA_CORNERS}
+    assert data["bode"]["bode_points"] > 100
+    for name in ("fc_ota_bode", "fc_ota_gain", "fc_ota_settled", "fc_ota_loop"):
+        assert Path(f"build/compare/{name}.png").is_file(), name
+
+
+@pytest.mark.parametrize("figure", [pytest.param(figure, marks=pytest.mark.xfail(reason=OTA_MISSES[figure], strict=False))
+                                    if figure in OTA_MISSES else figure for figure in BANDED])
+def test_ota_figure_within_the_band(figure):
+    row = next(row for row in ota_run()["rows"] if row["figure"] == figure and row["corner"] == "tt")
+    assert row["within"], f"{figure}: predicted {row['predicted']}, schematic {row['schematic']}: {row['reason']}"
+
+
+def test_bode_curve_against_ota_ac():
+    data = ota_run()
+    ac = {row["figure"]: row["schematic"] for row in data["rows"] if row["corner"] == "tt"}
+    assert data["bode"]["gbw_mhz"] == pytest.approx(ac["gbw_mhz"], rel=0.01)
+    assert data["bode"]["pm_deg"] == pytest.approx(ac["pm_deg"], abs=0.5)
+
+
+def test_loop_plot_against_ota_settle():
+    data = ota_run()
+    row = next(row for row in data["rows"] if row["figure"] == "loop_sfdr_db" and row["corner"] == "tt")
+    simulated = data["loop"]["simulated"]
+    if row["schematic"] is None:
+        assert isinstance(simulated, str) and simulated in row["reason"]
+    else:
+        assert simulated["sfdr_db"] == pytest.approx(row["schematic"], abs=0.01)
