@@ -71,7 +71,8 @@ doc: compare
 	cp build/compare/fc_ota_bode.png build/compare/fc_ota_gain.png build/compare/fc_ota_settled.png \
 	   build/compare/fc_ota_loop.png doc/
 	$(PYTHON) -c "from finsizer.layout.picture import layout_picture; \
-	    layout_picture('build/gds/sampling_branch.gds', 'doc/sampling_branch_layout.png')"
+	    layout_picture('build/gds/sampling_branch.gds', 'doc/sampling_branch_layout.png'); \
+	    layout_picture('build/gds/fc_ota.gds', 'doc/fc_ota_layout.png')"
 
 test: all compare
 	$(PYTHON) -m pytest -q -rx

@@ -59,7 +59,12 @@ design review.
      - Each device keeps at least 80 mV over VDSAT at the swing ends, which
        sets the PMOS VDSAT near 0.13 V.
      - ota_dc at all five output points at ss_hot and ss_cold, and a sizing
-       check of VSD - VDSAT >= 80 mV at +-0.5 V.
+       check of VSD - VDSAT >= 80 mV at +-0.5 V. The check refuses a
+       candidate with the device and corner (tests/test_fc_ota.py, a case
+       just inside and just past 80 mV, and both orders of the corners), and
+       the drawn OTA keeps at least 82 mV (MCN at ss_cold). ota_dc runs on
+       the extracted OTA at every corner in ``signoff run``
+       (doc/fc_ota.rst, sections 4.2 and 5).
      - 3
    * - O3
      - A DC servo with a 1 Hz corner still closes the loop at 10 Hz, and
@@ -68,7 +73,7 @@ design review.
      - Gain is read as v(outp,outn)/v(inp,inn) at the OTA pins, with the
        servo corner at 1 uHz or below.
      - A test of ota_dc on an ideal stand-in OTA of 60.0 dB and 80.0 dB,
-       read within 0.1 dB at all five points.
+       read within 0.1 dB at all five points (tests/test_ota_benches.py).
      - 3
    * - O4
      - A VSB grid that ends at 0.6 V does not reach the VSB of 0.5 V to
@@ -88,7 +93,10 @@ design review.
      - I_c = 1.2 I_t/2 = 240 uA, 960 uA in all.
      - The sizing prints I_c/(I_t/2) >= 1.1 from operating points at the
        four corners and in the ten samples, and ota_slew recovers within
-       T_settle.
+       T_settle. In step 3 the sizing checks the ratio of the plain form at
+       the four corners from the tables (tests/test_fc_ota.py) and refuses
+       the plain candidate at 0.961 at tt. The ten samples are not run by the
+       sizing. The drawn recycling form is held by finding T1 instead.
      - 3
    * - L1
      - The first gates used L = 0.15 um, which the tables do not hold.
@@ -145,7 +153,10 @@ design review.
        settles the largest step to -70 dB at ss_hot within 1.2 mA.
      - The predicted settling residual of the OTA sizing against an ngspice
        integrating-phase bench at ss_hot (OTA part), and the settling row of
-       the integrator on the extracted netlist.
+       the integrator on the extracted netlist. In step 3 the predicted
+       settled fractions are set against ota_settle on the schematic at
+       every corner by ``finsizer compare`` and judged in the loop by the
+       row loop_sfdr (doc/fc_ota.rst, sections 6 and 7). The row is not met.
      - 3 and 5
    * - B2
      - Only falling edges are delayed, and with t_nol = 0.4 ns counted from
@@ -180,7 +191,10 @@ design review.
      - ota_slew uses 0.25 pF input and feedback capacitors, and the budget
        counts wiring and the feedback network (154 V/us for the plain form).
      - ota_slew on the extracted netlist at ss_hot, and the slew-rate band of
-       the agreement table.
+       the agreement table. ota_slew runs on the extracted OTA at every
+       corner in ``signoff run`` (126.4 V/us at ss_hot against 100 V/us).
+       The slew rate is outside the band of the agreement table
+       (doc/fc_ota.rst, section 7).
      - 3
 
 
@@ -441,3 +455,71 @@ integrator are not built yet. The following rules apply to them.
   starts after the fall of F2 has ended.
 - first_integrator carries an SFDR row of at least 70 dB, measured on the
   extracted netlist with its own clock generator at each corner.
+
+
+3. Findings of the OTA step
+===========================
+
+The cases S1 and S2 of the second review of the plan and the findings T1 to
+T5 of the review of the OTA step are listed in the next table with the test
+or run that covers each in step 3. The figures are those of doc/fc_ota.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 45 15
+
+   * - id
+     - failing case
+     - covered by
+     - state
+   * - S1
+     - The first integrator peaks at 0.854 V differential, beyond the
+       +-0.5 V of the OTA plan.
+     - ota_settle measures the gain curve at eleven outputs from -1.0 V to
+       +1.0 V at every corner and the row loop_sfdr judges it in the loop.
+       The integrator bench at 1.425 V comes with step 5.
+     - open (loop_sfdr)
+   * - S2
+     - An OTA that meets only its rows does not settle the integrating
+       phase, and the kick through Ci adds about 0.6 V of slewing.
+     - ota_settle at every corner with the loop post script, in
+       ``signoff run`` on the extracted OTA.
+     - open (loop_sfdr)
+   * - T1
+     - The recycling form draws (K + 1) I_t/2, and K = 3 at 640 uA exceeds
+       the supply row.
+     - The sizing counts (K + 1) I_t/2, the control devices and the bias
+       legs against 1.2 mA, and tests/test_fc_ota.py refuses K = 3 at
+       I_t = 640 uA. The row supply_current is met at every corner on the
+       extracted OTA (at most 1.109 mA, ff_cold).
+     - met
+   * - T2
+     - F2 sized at VCMI has a high on-resistance where the kick takes the
+       summing node.
+     - ota_settle runs the drawn switches of the sampling branch with bench
+       clocks at every corner. F2 is not re-sized over the range of the
+       kick, which stays in signoff/pending (doc/fc_ota.rst, section 6.4).
+     - open
+   * - T3
+     - Large steps start on the opposite side of zero, which a bench that
+       starts from zero never reaches.
+     - ota_settle measures from starts of -0.85 V, 0 V and +0.85 V at every
+       corner, and the model interpolates in start and step. A model test
+       shows that a start-dependent table changes the SFDR
+       (tests/test_modulator.py). At ss_hot the table is measured but the run
+       is refused (doc/fc_ota.rst, section 6.3).
+     - covered
+   * - T4
+     - The recycling form slews with unequal currents, which moves the
+       output common mode.
+     - ota_settle closes the common-mode loop through a switched-capacitor
+       CMFB and prints the excursion (144 mV at tt and 145 mV at ff_cold on
+       the extracted OTA). The NMOS control devices can steer I_t/4 on each
+       side.
+     - covered, integrator rows in step 5
+   * - T5
+     - The peak of the integrator depends on the starting phase of the tone.
+     - The tone starts at phase zero, the modulator fails when its state
+       leaves the measured gain curve, and a model test prints the peak at
+       several starting phases (tests/test_modulator.py).
+     - covered

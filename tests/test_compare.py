@@ -501,12 +501,13 @@ def test_simulated_curves_with_a_fraction_above_1_are_refused(tmp_path):
 # ---------------------------------------------------------------------------
 
 OTA_MISSES = {
-    "gbw_mhz":           "listed miss: the schematic gives 283.7 MHz at tt against 347.4 MHz predicted (+22.5 %)",
-    "slew_vus":          "listed miss: the schematic gives 212.4 V/us at tt against 338 V/us predicted (+59.1 %)",
-    "unsettled_largest": "listed miss: the schematic leaves 0.206 of the 0.75 V step from +-0.85 V unsettled at tt "
-                         "against 0.059 predicted (-71 %)",
-    "loop_sfdr_db":      "listed miss: ota_settle gives no loop SFDR at tt, because the modulator refuses the "
-                         "settled fraction of 1.0137 at start 0 V, step -0.75 V",
+    "slew_vus":          "listed miss: the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %); "
+                         "the prediction takes a fully steered pair, while in ota_slew the differential input is "
+                         "only 0.18 V at 30 % of the step and 0.11 V at 60 % (doc/fc_ota.rst, section 7)",
+    "unsettled_largest": "listed miss: the schematic leaves 0.319 of the 0.75 V step from -0.85 V unsettled at tt "
+                         "against 0.167 predicted (-47.7 %)",
+    "loop_sfdr_db":      "listed miss: ota_settle on the schematic gives a loop SFDR of 40.6 dB at tt against "
+                         "51.6 dB predicted (+11.0 dB)",
 }
 
 

@@ -9,10 +9,11 @@ layouts and the sign-off run always follow the tool.
 
 The first block is the first integrator of a feed-forward second-order
 modulator (1.5 V, 64 MHz, Cs = 2 pF, Ci = 4 pF). Its bulk-switched
-transmission gates tgate_in (F1d) and tgate_ref (F2d1 and F2d2) and the
-sampling branch that holds them (doc/sampling_branch.rst) are built; the
-OTA, the CMFB, the clock generator and the whole integrator follow, as
-signoff/pending lists.
+transmission gates tgate_in (F1d) and tgate_ref (F2d1 and F2d2), the
+sampling branch that holds them (doc/sampling_branch.rst) and the
+recycling folded-cascode OTA fc_ota (doc/fc_ota.rst) are built; the CMFB,
+the clock generator and the whole integrator follow, as signoff/pending
+lists.
 
 ## Set-up
 
@@ -26,20 +27,23 @@ under `$PDK_ROOT` and Python 3.11, two commands build and test everything:
 
 | command | result |
 |---|---|
-| `finsizer tables` | build/tables/DEVICE_CORNER.npz for nfet_01v8_lvt and pfet_01v8_lvt at every corner |
+| `finsizer tables` | build/tables/DEVICE_CORNER_wFINGER.npz for nfet_01v8_lvt and pfet_01v8_lvt at every corner and finger width |
 | `finsizer size designs/first_integrator.toml` | build/sizing/first_integrator.json; a target out of reach keeps the nearest size, is listed under "misses" and printed, and `--strict` makes it fail |
 | `finsizer netlist` | build/spice/CELL.spice from xschem/CELL.sch with the sizes filled in |
 | `finsizer layout` | build/gds/CELL.gds |
-| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr and the real-reference bench at every corner, on the schematic |
+| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr and the real-reference bench at every corner, on the schematic; build/compare/ota.md, the OTA's predictions against its benches |
 
 ## Device tables
 
 `finsizer tables` sweeps sky130_fd_pr__nfet_01v8_lvt and
 sky130_fd_pr__pfet_01v8_lvt in ngspice at every corner of the limits file,
 with the process section of the kit's combined library and the corner's
-temperature. One instance (W = 5 um, nf = 1) is swept in one ngspice run for
-each device, corner and L, each run in its own folder with one thread, on the
-grid in the table below.
+temperature. The kit's models are binned by finger width (W/nf), so one
+instance of one finger is swept at each finger width of `FINGER_WIDTHS`
+(1.3 and 4.0 um, each well inside one bin of both devices), in one ngspice
+run for each device, corner, finger width and L, each run in its own folder
+with one thread, on the grid in the table below. Every sized device takes one
+of these finger widths, and a lookup at any other fails.
 
 | axis | values |
 |---|---|
@@ -48,14 +52,14 @@ grid in the table below.
 | VDS | 0 to 1.6 V in 25 mV steps |
 | VSB | 0 to 1.4 V in 0.2 V steps |
 
-Each table build/tables/DEVICE_CORNER.npz holds the drain current id and the
+Each table build/tables/DEVICE_CORNER_wFINGER.npz holds the drain current id and the
 operating-point values gm, gds, gmbs, vth, vdsat, cgg, cgs, cgd, cdd and css,
 with W, nf, the sweep settings, the corner and the model library. PMOS values
 are stored as magnitudes on the same axes (VSG, VSD, VBS), and cgs and cgd are
 stored positive. A run whose output has the wrong number of points or a NaN
 fails.
 
-`load_table(folder, device, corner)` opens a table, and
+`load_table(folder, device, corner, finger)` opens a table, and
 `table.lookup(name, L=..., VGS=..., VDS=..., VSB=...)` interpolates any stored
 quantity or the ratios gm/id, id/w, gm/gds and ft on SciPy's
 RegularGridInterpolator. A point outside the grid fails with the variable, the
@@ -98,6 +102,30 @@ equation 11 in a copy of the project, whose `make layouts` re-sizes and
 redraws the branch. The faulted branch still reaches 72 dB at tt, so the
 fault entry names spec:sfdr_cold_mismatch, which it fails by about 6 dB.
 
+## Folded-cascode OTA
+
+`finsizer size` sizes the plain folded cascode and its recycling form at
+K = 2 and 3 from gm/ID targets of the design file, each at the largest tail
+that the supply row allows, and predicts for every candidate and corner the
+gain curve over +-1.0 V, GBW, phase margin, slew rate, supply current, input
+noise, the settled fraction of the integrating phase (a half-circuit model
+with the kick through Ci, the slewing current and the sized switches) and,
+through finsizer.modulator, the loop SFDR. It refuses a candidate whose
+output branches keep less than 80 mV over VDSAT at +-0.5 V at ss_hot or
+ss_cold, a plain form with I_c < 1.1 I_t/2, or a recycling form whose
+(K + 1) I_t/2, vcmfb devices and bias legs exceed the supply row, naming the
+device and the corner. Every candidate is written to ota_candidates in the
+sizing result. `finsizer layout` draws the input pair as a common-centroid
+array with dummies and checks the placement (finsizer/layout/placement.py).
+
+The benches ota_dc, ota_ac, ota_slew and ota_noise are plain decks with an
+ideal common-mode loop. ota_settle is a command bench
+(benches/ota_settle.py): it runs the OTA with the sampling branch, Ci and a
+switched-capacitor CMFB of ideal switches over seven step sizes, both
+polarities and three starting outputs, runs the gain curve, and feeds both
+to `python -m finsizer.modulator`, whose loop_sfdr_db the row loop_sfdr
+judges.
+
 ## Sign-off
 
 The project needs the `signoff` command of the machine. It is the sign-off:
@@ -118,7 +146,12 @@ These test cases fail and stay in the suite as expected failures.
 | test | miss |
 |---|---|
 | tests/test_tables.py::test_table_agrees_with_operating_point, nfet and pfet, gds, linear | linear lookup gives gds 1.8 % (NMOS) and 1.4 % (PMOS) above a direct operating point at L = 0.5 um, VGS = 0.8125 V, VDS = 0.4125 V, VSB = 0.3 V (tt), outside the 1 % band; pchip lookup passes |
-| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 10.3 dB above sampler_sfdr on the schematic (6.4 dB with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
+| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 8.7 dB above sampler_sfdr on the schematic in the compare runs of 2026-12-22 and 2026-12-23 (6.4 dB on an earlier sizing with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
+| tests/test_tables.py::test_table_at_ss_cold_against_a_multi_finger_device, four cases | at ss the kit shifts VTH with the total W and W L, not with W/nf, so a table of one finger differs from the drawn device: nfet 1.3 um in saturation (id 3.4 % low), pfet 4.0 um in saturation (id 2.4 % low), pfet 1.3 um in triode (id 1.2 % low) and in saturation (id 6.6 % low), against 1 % |
+| tests/test_modulator.py::test_falling_gain_costs_more_than_flat and test_falling_gain_meets_the_plan | with the input error taken as the integral of 1/A over the step, the falling gain curve of the plan gives SNDR 90.3 dB and HD3 100.2 dB, against 90.2 dB and 100.7 dB of the ideal loop and the 75 dB and 81 dB of "finsizer architecture", section 3.5 |
+| tests/test_compare.py::test_ota_figure_within_the_band[slew_vus] | ota_slew on the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %, band 20 %); the pair is only partly steered in the bench (doc/fc_ota.rst, section 7) |
+| tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic leaves 0.319 of the 0.75 V step from -0.85 V unsettled at tt against 0.167 predicted (-47.7 %, band 30 %) |
+| tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic gives a loop SFDR of 40.6 dB at tt against 51.6 dB predicted (+11.0 dB, band 5 dB) |
 
 ## Layout of the repository
 
