@@ -305,7 +305,10 @@ the run of ``finsizer compare --extracted`` of 2026-12-23
 (build/compare/ota.md), which runs ota_dc, ota_ac, ota_slew, ota_noise and ota_settle at
 each corner on the schematic through ``signoff sim``. The extracted figures
 come from ``signoff run signoff/first_integrator.toml`` of 2026-12-23 on the
-same design, with parasitic capacitances extracted by Magic.
+same design, with parasitic capacitances extracted by Magic. The plots of
+this datasheet are generated files, drawn by ``finsizer compare
+--extracted`` and copied by ``make doc``, and the layout picture is drawn
+by ``make doc`` from build/gds/fc_ota.gds.
 
 The next table gives each figure at each corner. A figure marked refused
 is one that ota_settle or the modulator refuses to give (section 6.3). The

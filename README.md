@@ -163,5 +163,5 @@ These test cases fail and stay in the suite as expected failures.
 | benches/ | ngspice decks, the runner of the command benches and the FFT post script |
 | signoff/ | sign-off configuration, the locked limits and pending |
 | tests/ | tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (planted patches) |
-| doc/ | datasheets and the review table |
+| doc/ | datasheets and the review table, with their plots (generated files, drawn by `finsizer compare --extracted` and `make doc`) |
 | .ci/run | the CI script |
