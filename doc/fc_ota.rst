@@ -795,9 +795,56 @@ shares of 0.5 and 1.0 overshot to fractions of 1.014 and 1.004, and K = 2 at
 a share of 0.5 to 1.008. A run with a 460 uA tail exceeded the supply row at
 ff_cold (1.251 mA extracted), so the tail was lowered to 0.76 of the budget.
 
-The following levers of the plan have not been tried: gain-boosted
+The following levers of the plan have not been built: gain-boosted
 cascodes (for dc_gain), and a class-AB input stage or a different split of
 the current between input and output branches (for loop_sfdr).
+
+To bound what gain boosting can give, the ota_dc deck of the compare run at
+ss_hot (schematic) was run again on its own with the gates of the cascodes
+driven by ideal boosters. Each booster drives the gate of M5N and M5P (or
+M6N and M6P) with its bias less A times the departure of the cascode source
+from its operating point (0.240 V at the folding nodes fn and fp, and
+1.173 V at sn and sp, the drains of M7N and M7P). These are behavioural
+sources in a copy of the deck, not a circuit. The next table gives the gain
+at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - boosters
+     - least gain over +-0.5 V (dB)
+     - gain at +-0.6 V (dB)
+     - gain at +-0.8 V (dB)
+   * - none (the drawn OTA)
+     - 51.9
+     - 48.2
+     - 34.4
+   * - NMOS cascodes, A = 30
+     - 56.6
+     - -2.3 and 52.2
+     - -1.5 and -14.4
+   * - PMOS cascodes, A = 30
+     - 59.2
+     - 56.4
+     - 39.4
+   * - both, A = 10
+     - 71.0
+     - 66.6
+     - 47.7
+   * - both, A = 30
+     - 79.8
+     - 60.0 and 27.6
+     - 13.8 and 14.4
+
+Boosters of gain 10 on both cascodes would meet the 60 dB of dc_gain at
+ss_hot with 11 dB to spare and raise the gain at every output up to
++-1.0 V. With A = 30 the ideal boosters keep forcing the cascode sources
+beyond +-0.5 V and the gain there collapses, which a real booster, whose
+output range is limited, would not show in the same way. A booster for the
+folding nodes (0.24 V) needs a PMOS input, and one for sn and sp (1.17 V)
+an NMOS input. The boosters, their references and their effect on settling
+(the pole and zero of the booster loop) are the next attempt on dc_gain.
 
 9. Layout
 =========
