@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import json
 import math
 import os
 import subprocess
@@ -15,7 +14,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT    = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 
-from sampler_sfdr import BenchError, expect, number, printed, simulate  # noqa: E402
+from sampler_sfdr import BenchError, expect, load_sizing, number, printed, simulate  # noqa: E402
 
 SIZING          = Path("build/sizing/first_integrator.json")
 BRANCH          = (Path("build/spice/sampling_branch.spice"), Path("build/spice/tgate_in.spice"),
@@ -69,14 +68,7 @@ def points():
 def read_sizing(path):
     """Deck parameters in SI units: the clock timing of the typical corner and the CMFB capacitors."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no sizing result (run finsizer size first)") from None
-    except (OSError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path}: not a readable JSON sizing result ({error})") from None
-    if not isinstance(data, dict):
-        raise BenchError(f"{path}: not a sizing result")
+    data = load_sizing(path)
 
     clock = data.get("clock")
     corners = clock.get("corners") if isinstance(clock, dict) else None

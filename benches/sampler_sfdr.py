@@ -67,9 +67,8 @@ def number(table, key, where, path):
     return float(value)
 
 
-def read_sizing(path, corner, tone=True):
-    """Deck parameters in SI units: the corner's clock, Cs units and, for sfdr, the tone."""
-    path = Path(path)
+def load_sizing(path):
+    """The sizing result as a dict; a missing or unreadable file fails."""
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
@@ -78,6 +77,13 @@ def read_sizing(path, corner, tone=True):
         raise BenchError(f"{path}: not a readable JSON sizing result ({error})") from None
     if not isinstance(data, dict):
         raise BenchError(f"{path}: not a sizing result")
+    return data
+
+
+def read_sizing(path, corner, tone=True):
+    """Deck parameters in SI units: the corner's clock, Cs units and, for sfdr, the tone."""
+    path = Path(path)
+    data = load_sizing(path)
 
     clock = data.get("clock")
     corners = clock.get("corners") if isinstance(clock, dict) else None

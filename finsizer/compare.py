@@ -146,6 +146,21 @@ def named(name, wanted):
     return name == wanted or (wanted.endswith("*") and name.startswith(wanted[:-1]))
 
 
+def figure_lines(text, names, path):
+    """{name: value} of the 'name = value' lines whose name is one of names; a garbled value fails."""
+    values = {}
+    for name, value in FIGURE_LINE.findall(text):
+        if not any(named(name, wanted) for wanted in names):
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise FinsizerError(f"{path}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise FinsizerError(f"{path}: {name} = {value!r} is not a finite number")
+    return values
+
+
 def read_figures(folder, names, log="command.log"):
     """{corner: {name: value}} from each corner's log of a command bench; every name must be there."""
     folder = Path(folder)
@@ -157,16 +172,7 @@ def read_figures(folder, names, log="command.log"):
         path = folder / corner / log
         if not path.is_file():
             raise FinsizerError(f"{path}: missing")
-        values = {}
-        for name, value in FIGURE_LINE.findall(path.read_text(errors="replace")):
-            if not any(named(name, wanted) for wanted in names):
-                continue
-            try:
-                values[name] = float(value)
-            except ValueError:
-                raise FinsizerError(f"{path}: {name} = {value!r} is not a number") from None
-            if not math.isfinite(values[name]):
-                raise FinsizerError(f"{path}: {name} = {value!r} is not a finite number")
+        values = figure_lines(path.read_text(errors="replace"), names, path)
         for wanted in names:
             if not any(named(name, wanted) for name in values):
                 raise FinsizerError(f"{path}: no figure {wanted}")
@@ -409,16 +415,7 @@ def read_ota_run(folder, bench):
     if not path.is_file():
         raise FinsizerError(f"{path}: missing")
     text = path.read_text(errors="replace")
-    values = {}
-    for name, value in FIGURE_LINE.findall(text):
-        if not any(named(name, wanted) for wanted in OTA_PRINTED[bench]):
-            continue
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise FinsizerError(f"{path}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise FinsizerError(f"{path}: {name} = {value!r} is not a finite number")
+    values = figure_lines(text, OTA_PRINTED[bench], path)
     fault = fault_line(text, bench)
     if fault and OTA_LOGS[bench] == "run.log":
         values = {}
