@@ -24,13 +24,10 @@ ENVIRONMENT     = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 TIMING_CORNER   = "tt"
 
 STARTS          = (-0.85, 0.0, 0.85)
-# The drawn OTA's output still crept by 0.5 % of the 0.1 V step from -0.85 V
-# at the end of a 60 ns F2 (schematic, tt), where the step ends near the rail
-# and the gain has fallen, so a fraction there carries up to that much doubt.
 BITS            = (1, 0)
 STEPS           = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.75)
 GAIN_POINTS     = tuple(round(-1.0 + 0.2 * k, 1) for k in range(11))
-FINAL_TOLERANCE = 1e-2        # of the step
+FINAL_TOLERANCE = 1e-5        # of the step
 STEP_RANGE      = (0.5, 1.5)
 
 FRACTIONS       = "fractions.txt"

@@ -17,8 +17,8 @@ ota_settle
 .param ginit   = 10
 .param goff    = 1e-12
 .param tsettle = 6.3n
-.param thold   = 12n
-.param tcheck  = 4n
+.param thold   = 60n
+.param tcheck  = 10n
 .param tinit   = 2n
 .param tf1     = 6n
 .param tmax    = 80p
@@ -113,8 +113,8 @@ Bswitch a b I = v(a, b) * ({goff} + {gon} * v(en) / v(vdd))
 * from +0.85 V within 2 ppm of a run at 10 ps and reltol = 1e-5 (stand-in
 * OTA with the drawn branch, tt), and the 42 points took 60 s. At 50 ps the
 * fractions of all points moved by up to 21 ppm, in half the time. The
-* extracted OTA has a device for every finger, so the bench runs at 80 ps
-* and holds F2 for 12 ns to keep the four corners within the CI time; the
-* fractions of that setting are compared with a 20 ps run in doc/fc_ota.rst.
+* extracted OTA has a device for every finger, so the bench runs at 80 ps;
+* the fractions of that setting are compared with a 20 ps run in
+* doc/fc_ota.rst.
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16 method=gear
 .tran {tmax / 10} {tfinal + 0.1n} 0 {tmax}

@@ -513,9 +513,10 @@ or run that covers each in step 3. The figures are those of doc/fc_ota.rst.
      - The recycling form slews with unequal currents, which moves the
        output common mode.
      - ota_settle closes the common-mode loop through a switched-capacitor
-       CMFB and prints the excursion (144 mV at tt and 145 mV at ff_cold on
-       the extracted OTA). The NMOS control devices can steer I_t/4 on each
-       side.
+       CMFB and prints the excursion of a run that it accepts. It refuses
+       its runs on the drawn OTA (doc/fc_ota.rst, section 6.2), and the
+       excursion read from the logs of the extracted runs is 142 mV to
+       169 mV. The NMOS control devices can steer I_t/4 on each side.
      - covered, integrator rows in step 5
    * - T5
      - The peak of the integrator depends on the starting phase of the tone.

@@ -302,8 +302,8 @@ from the tables.
 The figures of the drawn OTA are given at every corner below. The predictions
 come from the sizing of ``make layouts``. The schematic figures come from
 the run of ``finsizer compare --extracted`` of 2026-12-23
-(build/compare/ota.md), which runs ota_dc, ota_ac, ota_slew, ota_noise and ota_settle at
-each corner on the schematic through ``signoff sim``. The extracted figures
+(build/compare/ota.md), which runs ota_dc, ota_ac, ota_slew, ota_noise and
+ota_settle at each corner on the schematic through ``signoff sim``. The extracted figures
 come from ``signoff run signoff/first_integrator.toml`` of 2026-12-23 on the
 same design, with parasitic capacitances extracted by Magic. The plots of
 this datasheet are generated files, drawn by ``finsizer compare
@@ -311,9 +311,8 @@ this datasheet are generated files, drawn by ``finsizer compare
 by ``make doc`` from build/gds/fc_ota.gds.
 
 The next table gives each figure at each corner. A figure marked refused
-is one that ota_settle or the modulator refuses to give (section 6.3). The
-extracted column of unsettled_largest, which no row holds, is taken from
-the log of ota_settle in the sign-off run.
+is one that ota_settle refuses to give, because its outputs are still
+moving at the end of F2 (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -473,8 +472,8 @@ the log of ota_settle in the sign-off run.
      -
      - tt
      - 0.167
-     - 0.319
-     - 0.335
+     - refused
+     - refused
    * -
      -
      - ss_hot
@@ -491,14 +490,14 @@ the log of ota_settle in the sign-off run.
      -
      - ff_cold
      - 0.079
-     - 0.205
-     - 0.225
+     - refused
+     - refused
    * - loop SFDR (dB)
      - at least 70
      - tt
      - 51.6
-     - 40.6
-     - 42.9
+     - refused
+     - refused
    * -
      -
      - ss_hot
@@ -540,71 +539,117 @@ with the drawn sampling branch, Ci = 4 pF, 0.4 pF at each summing node,
 0.6 pF at each output and the CMFB of ideal switches. The clocks have the
 timing of the sizing at tt. Each point starts the outputs at -0.85 V, 0 V or
 +0.85 V differential, samples the bottom-plate step in F1 and reads the
-output T_settle = 6.3 ns after F2 has risen and again at the end of a 12 ns
+output T_settle = 6.3 ns after F2 has risen and again at the end of a 60 ns
 F2. The settled fraction is the step at T_settle divided by the step at the
-end of F2. A run in which any output still moves by more than 1 % of its
-step over the last 4 ns of F2 is refused. The bench also runs the gain
-curve of ota_dc at eleven outputs from -1.0 V to +1.0 V, and feeds both
-tables to ``python -m finsizer.modulator``, whose loop_sfdr_db the row
-loop_sfdr judges. The common-mode excursion of each step is printed
-(finding T4).
+end of F2. A run in which any output still moves by more than 1e-5 of its
+step over the last 10 ns of F2 is refused, because the final value is then
+not known well enough to divide by. The bench also runs the gain curve of
+ota_dc at eleven outputs from -1.0 V to +1.0 V, and feeds both tables to
+``python -m finsizer.modulator``, whose loop_sfdr_db the row loop_sfdr
+judges. The common-mode excursion of each step is printed (finding T4).
 
-The transient uses steps of at most 80 ps and holds F2 for 12 ns, because
-the extracted OTA holds a device for each finger and the four corners must
-stay within the CI time. Steps of 20 ps had kept the fractions of a stand-in
-OTA within 2 ppm of a 10 ps run. The deck of the schematic run at tt of
-``finsizer compare`` (2026-12-23) was run again with steps of at most
-20 ps. The 42 settled fractions moved by at most 200 ppm (0.91258 at
-80 ps and 0.91278 at 20 ps for the +0.75 V step from -0.85 V), and the loop SFDR with the same
-gain curve stayed at 40.6 dB (40.580 dB at 80 ps and 40.582 dB at 20 ps).
+The transient uses steps of at most 80 ps, because the extracted OTA holds
+a device for each finger. Steps of 20 ps had kept the fractions of a
+stand-in OTA within 2 ppm of a 10 ps run. The deck of the schematic run at
+tt of ``finsizer compare`` (2026-12-23) was run again with steps of at most
+20 ps. The 42 settled fractions moved by at most 200 ppm (0.91260 at 80 ps
+and 0.91280 at 20 ps for the -0.75 V step from +0.85 V). Fed to the
+modulator with the gain curve of ota_dc, the fractions of the two runs,
+read without the final-value check, gave a loop SFDR of 40.589 dB and
+40.575 dB.
+
+On the extracted OTA each corner of ota_settle took about 1010 s in the
+sign-off run of 2026-12-23.
 
 6.2 Settled fraction and gain curve
 -----------------------------------
 
-The settled fractions of the schematic at tt are plotted below against the
-prediction for each start and step.
+ota_settle refuses its run at every corner, on the schematic and on the
+extracted OTA, because some outputs still move by more than 1e-5 of their
+step over the last 10 ns of F2. The next table gives, for the extracted OTA
+in the sign-off run of 2026-12-23, the points that break the check, the
+largest drift, and the figures read from the same logs without the check.
+These figures are not held by any row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 22 16 16 14
+
+   * - corner
+     - points over 1e-5
+     - largest drift (of the step)
+     - settled fractions
+     - largest unsettled part
+     - common-mode excursion
+   * - tt
+     - 14 of 42
+     - 1.37e-3 (-0.75 V from -0.85 V)
+     - 0.668 to 0.995
+     - 0.332
+     - 144 mV
+   * - ss_hot
+     - 22 of 42
+     - 1.93e-3 (-0.60 V from -0.85 V)
+     - 0.599 to 0.930
+     - 0.401
+     - 142 mV
+   * - ss_cold
+     - 16 of 42
+     - 1.97e-3 (-0.60 V from -0.85 V)
+     - 0.668 to 0.986
+     - 0.332
+     - 169 mV
+   * - ff_cold
+     - 13 of 42
+     - 1.62e-4 (-0.75 V from -0.85 V)
+     - 0.777 to 1.034
+     - 0.223
+     - 145 mV
+
+On the schematic at tt the run of ``finsizer compare`` breaks the check at
+10 of 42 points (at most 1.34e-3), and the largest unsettled part read
+without the check is 0.315.
+
+The plot of the settled fractions below shows the prediction only, because
+ota_settle wrote no table of the schematic.
 
 .. image:: fc_ota_settled.png
    :width: 90%
 
-The gain curves of ota_settle at each corner are plotted below against the
+The gain curves of ota_dc at each corner are plotted below against the
 prediction.
 
 .. image:: fc_ota_gain.png
    :width: 90%
 
-On the extracted OTA at tt, ota_settle leaves 0.335 of the 0.75 V step from
--0.85 V unsettled at T_settle and moves the output common mode by 144 mV.
-The gain curve falls from 56.8 dB at zero to 56.6 dB at +-0.2 V, 55.8 dB at
-+-0.4 V, 53.3 dB at +-0.6 V, 43.5 dB at +-0.8 V and 26.9 dB at +-1.0 V, the
-same at both signs.
-At ff_cold the largest unsettled part is 0.225 and the excursion 145 mV.
+On the extracted OTA at tt (ota_dc in the sign-off run) the gain falls from
+56.8 dB at zero to 56.6 dB at +-0.2 V, 55.8 dB at +-0.4 V, 53.3 dB at
++-0.6 V, 43.5 dB at +-0.8 V and 26.9 dB at +-1.0 V, the same at both signs.
 
 6.3 Loop SFDR
 -------------
 
-On the extracted OTA at tt the modulator gives an SFDR of 42.9 dB, set by
-the third harmonic (HD2 65.6 dB, HD3 42.9 dB, HD4 76.0 dB, HD5 47.5 dB),
-an SNDR of 42.6 dB and a peak of 0.806 V at the first integrator. The row
-asks for 70 dB and stays open in signoff/pending.
+Because ota_settle refuses its run, the row loop_sfdr has no figure at any
+corner, and it stays open in signoff/pending.
 
-At the other corners no loop figure is obtained, for the following reasons.
+An earlier setting of the bench held F2 for 12 ns and refused a run only
+where an output still moved by more than 1 % of its step over the last
+4 ns. That setting eased the final-value check and has been withdrawn. With
+it, the sign-off run of 2026-12-23 on the same extracted OTA gave an SFDR of
+42.9 dB at tt, set by the third harmonic (HD2 65.6 dB, HD3 42.9 dB, HD4
+76.0 dB, HD5 47.5 dB), an SNDR of 42.6 dB and a peak of 0.806 V, and no
+figure at the other corners. At ss_hot and ss_cold it refused the steps
+that end beyond 1.3 V differential, and at ff_cold the modulator refused
+fractions above 1 (1.034 at a start of 0 V and steps of +-0.6 V), because
+the outputs overshoot their final value at T_settle.
 
-- At ss_hot and ss_cold ota_settle refuses the run, because the steps
-  that end beyond 1.3 V differential, in either sign, still move by more
-  than 1 % of the step over the last 4 ns of F2. On the extracted OTA these
-  are the -0.60 V and -0.75 V steps from -0.85 V and the +0.75 V step from
-  +0.85 V, which end between 1.33 V and 1.39 V and still move by 5.0 mV to
-  23.4 mV at ss_hot and 5.9 mV to 13.5 mV at ss_cold. Read from the same
-  logs without this check, the settled fractions lie between 0.61 and 0.93
-  at ss_hot and between 0.67 and 0.99 at ss_cold.
-- At ff_cold the modulator refuses the table, because the outputs
-  overshoot their final value at T_settle. The largest fraction is 1.034
-  on the extracted OTA (start 0 V, steps of +-0.6 V) and 1.0016 on the
-  schematic (start 0 V, step -0.75 V).
+Read without the final-value check, the schematic fractions of the 60 ns
+runs give 40.6 dB at tt (section 6.1). At ss_hot and ss_cold the modulator
+refuses them, because the output tone lies 1.7 dB below the input tone,
+outside its 1 dB window.
 
-The spectra of the loop model at tt, with the schematic table and with the
-predicted table, are shown below.
+The plot of the loop spectrum below shows the modulator on the predicted
+curves only, for the same reason.
 
 .. image:: fc_ota_loop.png
    :width: 90%
@@ -633,8 +678,8 @@ Applications" (section 4.1) on the device tables (review finding T2).
      - 1100
 
 F2 is not re-sized over this range in this step. ota_settle runs the drawn
-F2, so its loss is contained in the measured fractions and loop figures. The
-item stays open in signoff/pending.
+F2, so its loss is contained in what that bench measures. The item stays
+open in signoff/pending.
 
 7. Agreement of the sizing with ngspice
 =======================================
@@ -686,19 +731,19 @@ beside them (build/compare/ota.md). The figures are those of the run of
      - within
    * - largest unsettled part
      - 0.167
-     - 0.319
-     - -47.7 %
+     - refused
+     -
      - 30 %
-     - outside
+     - no value
    * - loop SFDR (dB)
      - 51.6
-     - 40.6
-     - +11.0 dB
+     - refused
+     -
      - 5 dB
-     - outside
+     - no value
 
-The three figures outside their bands are listed misses of
-tests/test_compare.py and stay in the suite.
+The slew rate outside its band and the two figures without a value are
+listed misses of tests/test_compare.py and stay in the suite.
 
 The slew prediction takes the pair as fully steered, so that the two
 outputs slew 2.13 pF with K I_t/2 plus the control current (596 uA at tt).
@@ -737,10 +782,12 @@ model. Whether the same limit sets the settled fractions of the
 integrating phase has not been run.
 
 The settled fraction and the loop SFDR are predicted by a half-circuit
-model with one slewing current and one time constant. The schematic leaves
-about twice the predicted part of the largest step unsettled at tt, and the
-loop SFDR follows it. The cause of this difference is not separated from
-the slewing of the pair above.
+model with one slewing current and one time constant, which settles
+completely. Read without the final-value check, the schematic leaves 0.315
+of the largest step unsettled at tt, about twice the predicted 0.167, and
+gives a loop SFDR of 40.6 dB against 51.6 dB predicted. The slow tail that
+breaks the final-value check is not in the model. The cause of these
+differences is not separated from the slewing of the pair above.
 
 8. Attempts on the open rows
 ============================
@@ -868,6 +915,6 @@ LVS and extraction in the sign-off run of 2026-12-23.
 The following items of this block stay in signoff/pending.
 
 - dc_gain: 51.9 dB at ss_hot on the extracted OTA against 60 dB.
-- loop_sfdr: 42.9 dB at tt on the extracted OTA against 70 dB, and no
-  figure at the other corners (section 6.3).
+- loop_sfdr: no figure at any corner, because ota_settle refuses its runs
+  (section 6.3).
 - The kick range of F2 (section 6.4).

@@ -33,6 +33,7 @@ SFDR_BAND_DB = 5.0
 REF_BENCH    = "sampler_ref"
 JUNCTION_MAX = 1.0                   # uA; the smallest forward current of design-review finding R1 is 4.5 uA
 FIGURE_LINE  = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+FILE_PATH    = re.compile(r"(?:/[^\s:/]+)+/([^\s:/]+)")
 JOBS         = 3                     # parallel ngspice runs of one signoff sim
 
 
@@ -711,8 +712,12 @@ def read_bode_figures(folder):
 
 
 def simulated_curves(run):
-    """The fraction table and gain curve that ota_settle wrote in its run folder."""
+    """The fraction table and gain curve that ota_settle wrote in its run folder.
+
+    A run that ota_settle refused wrote no table, and its reason stands for it."""
     folder = run.log.parent
+    if run.fault and not (folder / "fractions.txt").is_file():
+        raise FinsizerError(run.fault)
     return modulator.read_fraction_table(folder / "fractions.txt"), modulator.read_gain_curve(folder / "gain.txt")
 
 
@@ -895,9 +900,8 @@ def plot_loop(simulated, predicted, path):
 # ---------------------------------------------------------------------------
 
 def refusal(error):
-    """The modulator's reason, with the name of the file it read in place of its path."""
-    head, colon, rest = str(error).partition(": ")
-    return f"{Path(head).name}: {rest}" if colon else str(error)
+    """The reason of a refused loop run, with each file named without its folder."""
+    return FILE_PATH.sub(r"\1", str(error))
 
 
 def compare_ota(sizing, out, extracted_asked):

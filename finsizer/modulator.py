@@ -20,10 +20,7 @@ LOOP_COUNT   = 65536
 BAND         = 200e3              # Hz, OSR 160 at 64 MHz
 HARMONICS    = (2, 3, 4, 5)
 DC_BINS      = 2                  # DC and its upper Hann side bin
-# Incomplete settling moves the loop's coefficients and so its signal
-# transfer: the drawn OTA's extracted curves at ss_hot and ss_cold lowered
-# the tone by 1.3 dB, while a broken run is off by far more.
-TONE_WINDOW  = 3.0                # dB, output tone against input tone
+TONE_WINDOW  = 1.0                # dB, output tone against input tone
 STEP_MARGIN  = 1e-9               # V, rounding allowed past the largest step
 GRID_STEP    = 1e-4               # V, widest step of the table of e(v)
 LN10_20      = math.log(10.0) / 20.0

@@ -487,6 +487,21 @@ def test_prediction_without_curves_fails():
         compare.predicted_curves(predicted)
 
 
+def test_refused_run_without_a_table_gives_its_reason(tmp_path):
+    folder = tmp_path / "ota_settle/tt"
+    shutil.copytree(OTA / "ota_settle/tt", folder)
+    (folder / "fractions.txt").unlink()
+    run = compare.read_ota_run(folder, "ota_settle")
+    with pytest.raises(FinsizerError, match="has a fraction of 1.01372542"):
+        compare.simulated_curves(run)
+
+
+def test_refusal_names_each_file_without_its_folder():
+    said = "ota_settle: /a/b/ota_settle.log: start -0.85 V; modulator: /c/fractions.txt: line 18"
+    assert compare.refusal(said) == "ota_settle: ota_settle.log: start -0.85 V; modulator: fractions.txt: line 18"
+    assert compare.refusal("/a/gain.txt: cannot be read") == "gain.txt: cannot be read"
+
+
 def test_simulated_curves_with_a_fraction_above_1_are_refused(tmp_path):
     folder = tmp_path / "ota_settle/tt"
     shutil.copytree(OTA / "ota_settle/tt", folder)
@@ -504,10 +519,11 @@ OTA_MISSES = {
     "slew_vus":          "listed miss: the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %); "
                          "the prediction takes a fully steered pair, while in ota_slew the differential input is "
                          "only 0.18 V at 30 % of the step and 0.11 V at 60 % (doc/fc_ota.rst, section 7)",
-    "unsettled_largest": "listed miss: the schematic leaves 0.319 of the 0.75 V step from -0.85 V unsettled at tt "
-                         "against 0.167 predicted (-47.7 %)",
-    "loop_sfdr_db":      "listed miss: ota_settle on the schematic gives a loop SFDR of 40.6 dB at tt against "
-                         "51.6 dB predicted (+11.0 dB)",
+    "unsettled_largest": "listed miss: ota_settle on the schematic refuses its run at tt, because 10 of the 42 "
+                         "points still move by more than 1e-5 of their step over the last 10 ns of F2 (at most "
+                         "1.3e-3, the 0.75 V step from -0.85 V), so no figure is held against the 0.167 predicted",
+    "loop_sfdr_db":      "listed miss: ota_settle on the schematic refuses its run at tt for the same reason, so "
+                         "no loop SFDR is held against the 51.6 dB predicted",
 }
 
 
@@ -546,6 +562,6 @@ def test_loop_plot_against_ota_settle():
     row = next(row for row in data["rows"] if row["figure"] == "loop_sfdr_db" and row["corner"] == "tt")
     simulated = data["loop"]["simulated"]
     if row["schematic"] is None:
-        assert isinstance(simulated, str) and simulated in row["reason"]
+        assert isinstance(simulated, str) and simulated in compare.refusal(row["reason"])
     else:
         assert simulated["sfdr_db"] == pytest.approx(row["schematic"], abs=0.01)

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -317,6 +318,17 @@ def test_output_tone_off_the_input_fails():
     vin = sine(0.5, 41)
     with pytest.raises(FinsizerError, match=r"output tone is 0.25 V, -6.021 dB from the input tone of 0.5 V"):
         measure(vin / 2, vin, 64e6)
+
+
+@pytest.mark.parametrize("offset_db, fails", [(-0.99, False), (-1.01, True), (0.99, False), (1.01, True)])
+def test_output_tone_just_inside_and_just_past_the_window(offset_db, fails):
+    vin = sine(0.5, 41)
+    output = vin * 10 ** (offset_db / 20)
+    if fails:
+        with pytest.raises(FinsizerError, match=re.escape(f"{offset_db:+.3f} dB from the input tone")):
+            measure(output, vin, 64e6)
+    else:
+        measure(output, vin, 64e6)
 
 
 def test_short_count_fails():

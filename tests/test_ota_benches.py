@@ -221,7 +221,8 @@ def test_final_value_must_hold(drift, fails):
 
     records = runner.read_settle(settle_log(change), Path("ota_settle.log"))
     if fails:
-        with pytest.raises(BenchError, match=r"start -0.85 V, step \+0.50 V: the output still moved by \+5.050e-03 V"):
+        moved = f"{0.5 * drift:+.3e}".replace("+", r"\+")
+        with pytest.raises(BenchError, match=rf"start -0.85 V, step \+0.50 V: the output still moved by {moved} V"):
             runner.fractions(records, Path("ota_settle.log"))
     else:
         runner.fractions(records, Path("ota_settle.log"))

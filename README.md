@@ -150,8 +150,8 @@ These test cases fail and stay in the suite as expected failures.
 | tests/test_tables.py::test_table_at_ss_cold_against_a_multi_finger_device, four cases | at ss the kit shifts VTH with the total W and W L, not with W/nf, so a table of one finger differs from the drawn device: nfet 1.3 um in saturation (id 3.4 % low), pfet 4.0 um in saturation (id 2.4 % low), pfet 1.3 um in triode (id 1.2 % low) and in saturation (id 6.6 % low), against 1 % |
 | tests/test_modulator.py::test_falling_gain_costs_more_than_flat and test_falling_gain_meets_the_plan | with the input error taken as the integral of 1/A over the step, the falling gain curve of the plan gives SNDR 90.3 dB and HD3 100.2 dB, against 90.2 dB and 100.7 dB of the ideal loop and the 75 dB and 81 dB of "finsizer architecture", section 3.5 |
 | tests/test_compare.py::test_ota_figure_within_the_band[slew_vus] | ota_slew on the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %, band 20 %); the pair is only partly steered in the bench (doc/fc_ota.rst, section 7) |
-| tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic leaves 0.319 of the 0.75 V step from -0.85 V unsettled at tt against 0.167 predicted (-47.7 %, band 30 %) |
-| tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic gives a loop SFDR of 40.6 dB at tt against 51.6 dB predicted (+11.0 dB, band 5 dB) |
+| tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic refuses its run at tt, because 10 of the 42 points still move by more than 1e-5 of their step over the last 10 ns of F2, so no figure is held against the 0.167 predicted (doc/fc_ota.rst, section 6.2) |
+| tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic refuses its run at tt for the same reason, so no loop SFDR is held against the 51.6 dB predicted |
 
 ## Layout of the repository
 
