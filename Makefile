@@ -60,7 +60,8 @@ build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout/*.py fin
 compare: build/compare/ron.json
 
 build/compare/ron.json: build/gds/.done benches/tgate_ron.sp $(wildcard benches/sampler_* benches/ota_*) \
-                        finsizer/compare.py finsizer/modulator.py
+                        $(wildcard benches/clock_gen* benches/cmfb_startup*) finsizer/compare.py \
+                        finsizer/compare_clocking.py finsizer/modulator.py finsizer/waveforms.py
 	$(FINSIZER) compare --extracted
 
 # plots of the datasheets, committed under doc/
@@ -70,9 +71,13 @@ doc: compare
 	cp build/compare/sfdr_spectra.png doc/sampling_branch_spectra.png
 	cp build/compare/fc_ota_bode.png build/compare/fc_ota_gain.png build/compare/fc_ota_settled.png \
 	   build/compare/fc_ota_loop.png doc/
+	cp build/compare/clock_phases.png doc/clock_generator_phases.png
+	cp build/compare/cmfb_startup.png doc/sc_cmfb_startup.png
 	$(PYTHON) -c "from finsizer.layout.picture import layout_picture; \
 	    layout_picture('build/gds/sampling_branch.gds', 'doc/sampling_branch_layout.png'); \
-	    layout_picture('build/gds/fc_ota.gds', 'doc/fc_ota_layout.png')"
+	    layout_picture('build/gds/fc_ota.gds', 'doc/fc_ota_layout.png'); \
+	    layout_picture('build/gds/clock_generator.gds', 'doc/clock_generator_layout.png'); \
+	    layout_picture('build/gds/sc_cmfb.gds', 'doc/sc_cmfb_layout.png')"
 
 test: all compare
 	$(PYTHON) -m pytest -q -rx

@@ -14,11 +14,11 @@ BENCHES = Path(__file__).resolve().parent
 ROOT    = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 
-from sampler_sfdr import BenchError, expect, load_sizing, number, printed, simulate  # noqa: E402
+from sampler_sfdr import BenchError, expect, included, load_sizing, number, printed, run_folder, simulate  # noqa: E402
 
 SIZING          = Path("build/sizing/first_integrator.json")
 BRANCH          = (Path("build/spice/sampling_branch.spice"), Path("build/spice/tgate_in.spice"),
-                   Path("build/spice/tgate_ref.spice"))
+                   Path("build/spice/tgate_ref.spice"), Path("build/spice/sc_cmfb.spice"))
 DECKS           = {"settle": BENCHES / "ota_settle.sp", "gain": BENCHES / "ota_dc.sp"}
 ENVIRONMENT     = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 TIMING_CORNER   = "tt"
@@ -63,7 +63,7 @@ def points():
 # ---------------------------------------------------------------------------
 
 def read_sizing(path):
-    """Deck parameters in SI units: the clock timing of the typical corner and the CMFB capacitors."""
+    """Deck parameters in SI units: the clock timing of the typical corner."""
     path = Path(path)
     data = load_sizing(path)
 
@@ -82,29 +82,12 @@ def read_sizing(path):
         raise BenchError(f"{path}: {where} has t_nol {t_nol:g} ns below delay {delay:g} ns plus edge {edge:g} ns, "
                          f"so F1d still conducts when F2 rises")
 
-    cmfb = data.get("cmfb")
-    if not isinstance(cmfb, dict):
-        raise BenchError(f"{path}: no cmfb section with sense_pf and refresh_pf in the sizing result")
-    for key in ("sense_pf", "refresh_pf"):
-        if key not in cmfb:
-            raise BenchError(f"{path}: no cmfb.{key} in the sizing result")
-    return {"delay": delay * 1e-9, "edge": edge * 1e-9, "tnol": t_nol * 1e-9,
-            "cc": number(cmfb, "sense_pf", "cmfb", path) * 1e-12,
-            "cr": number(cmfb, "refresh_pf", "cmfb", path) * 1e-12}
+    return {"delay": delay * 1e-9, "edge": edge * 1e-9, "tnol": t_nol * 1e-9}
 
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-
-def included(paths):
-    lines = []
-    for path in paths:
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: no such netlist")
-        lines.append(f'.include "{Path(path).resolve()}"')
-    return lines
-
 
 def control():
     """The control section: one transient for each point, read at the start, T_settle and the end of F2."""
@@ -281,15 +264,10 @@ def run(folder, header, netlist, branch, sizing):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="ota_settle.py", description="The OTA in the integrating phase.")
     parser.add_argument("--branch", action="append", type=Path,
-                        help="netlist of the sampling branch and its cells, repeatable (default: build/spice)")
+                        help="netlist of the sampling branch, its cells and sc_cmfb, repeatable (default: build/spice)")
     options = parser.parse_args(arguments)
     try:
-        missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set; signoff sets them for each corner and sample")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        if not folder.is_dir():
-            raise BenchError(f"SIGNOFF_DIR = {folder} is not a folder")
+        folder = run_folder(ENVIRONMENT)
         return run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], options.branch or BRANCH,
                    SIZING)
     except BenchError as error:

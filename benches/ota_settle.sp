@@ -3,9 +3,9 @@ ota_settle
 * ota_settle.sp   The OTA in the integrating phase of the integrator
 * ---------------------------------------------------------------------------
 
-* The runner puts the header, the cells, the sampling branch and the clock
-* timing (delay, edge, tnol) and CMFB capacitors (cc, cr) above this body,
-* and the control section with the points below it.
+* The runner puts the header, the cells, the sampling branch, sc_cmfb and
+* the clock timing (delay, edge, tnol) above this body, and the control
+* section with the points below it.
 
 .param vcmi    = 0.45
 .param vcm     = 0.70
@@ -78,19 +78,8 @@ Cpn sumn 0    {cp}
 Clp outp 0    {cl}
 Cln outn 0    {cl}
 
-* switched-capacitor CMFB: Cr refreshed in F1, beside Cc in F2
-Ccp  outp vcmfb {cc}
-Ccn  outn vcmfb {cc}
-Crp  crp_t crp_b {cr}
-Crn  crn_t crn_b {cr}
-Xrp1 crp_t vcm       f1 vdd bench_switch
-Xrp2 crp_b cmfb_bias f1 vdd bench_switch
-Xrp3 crp_t outp      f2 vdd bench_switch
-Xrp4 crp_b vcmfb     f2 vdd bench_switch
-Xrn1 crn_t vcm       f1 vdd bench_switch
-Xrn2 crn_b cmfb_bias f1 vdd bench_switch
-Xrn3 crn_t outn      f2 vdd bench_switch
-Xrn4 crn_b vcmfb     f2 vdd bench_switch
+* common-mode feedback: sc_cmfb, Cr refreshed in F1, beside Cc in F2
+Xcmfb outp outn vcm cmfb_bias vcmfb f1 f1b f2 f2b vdd vss sc_cmfb
 
 * The init switches force the starting outputs with the summing nodes at
 * vcmi and vcmfb at v(cmfb_bias), which charges Ci, Cc and Cr. vcmfb is

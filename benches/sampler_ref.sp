@@ -3,8 +3,10 @@ sampler_ref
 * sampler_ref.sp   Charge transfer and well junctions with real references
 * ---------------------------------------------------------------------------
 
-* The runner puts the header, the cells and the corner's timing above this
-* body (period, delay, edge, tnol, tmax, w_cs, l_cs, junctions, wells, flat).
+* The runner puts the header, the cells, the parameters (period, edge, tmax,
+* w_cs, l_cs, junctions, wells, flat) and the clock sources above this body. The
+* clocks repeat one period of the clock generator's schematic, simulated
+* at the corner and sample, with F1 falling at the start of each period.
 
 .param vcmi    = 0.45
 .param ramp    = 0.5n
@@ -46,20 +48,6 @@ Vinp inp 0 pwl(0 0.5
 + {10.25 * period} 0.875  {10.25 * period + ramp} 1.0
 + {11.25 * period} 1.0    {11.25 * period + ramp} 0.5)
 Einn inn cm2 inp 0 -1
-
-* clocks: F1 falls at the start of each period, F2 rises t_nol later
-Vf1    f1    0 pulse({vdd} 0 0       {edge} {edge} {period/2 + tnol - edge}         {period})
-Vf1b   f1b   0 pulse(0 {vdd} 0       {edge} {edge} {period/2 + tnol - edge}         {period})
-Vf1d   f1d   0 pulse({vdd} 0 {delay} {edge} {edge} {period/2 + tnol - delay - edge} {period})
-Vf1db  f1db  0 pulse(0 {vdd} {delay} {edge} {edge} {period/2 + tnol - delay - edge} {period})
-Vf2    f2    0 pulse(0 {vdd} {tnol}  {edge} {edge} {period/2 - tnol - edge}         {period})
-Vf2b   f2b   0 pulse({vdd} 0 {tnol}  {edge} {edge} {period/2 - tnol - edge}         {period})
-
-* DAC phases: d is 1 in even periods and 0 in odd ones
-Vf2d1  f2d1  0 pulse(0 {vdd} {tnol}          {edge} {edge} {period/2 + delay - tnol - edge} {2 * period})
-Vf2d1b f2d1b 0 pulse({vdd} 0 {tnol}          {edge} {edge} {period/2 + delay - tnol - edge} {2 * period})
-Vf2d2  f2d2  0 pulse(0 {vdd} {period + tnol} {edge} {edge} {period/2 + delay - tnol - edge} {2 * period})
-Vf2d2b f2d2b 0 pulse({vdd} 0 {period + tnol} {edge} {edge} {period/2 + delay - tnol - edge} {2 * period})
 
 * ideal virtual grounds
 Vsump sump 0 {vcmi}

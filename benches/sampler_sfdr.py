@@ -81,7 +81,8 @@ def load_sizing(path):
 
 
 def read_sizing(path, corner, tone=True):
-    """Deck parameters in SI units: the corner's clock, Cs units and, for sfdr, the tone."""
+    """Deck parameters in SI units: the clock period, Cs units and, for sfdr, the tone. The phases come
+    from a run of the clock generator at the corner (clock_gen.simulated_timing)."""
     path = Path(path)
     data = load_sizing(path)
 
@@ -91,32 +92,26 @@ def read_sizing(path, corner, tone=True):
         raise BenchError(f"{path}: no clock corners in the sizing result")
     if corner not in corners:
         raise BenchError(f"{path}: clock.corners has no corner {corner!r} (it has {', '.join(corners) or 'none'})")
-    timing = corners[corner]
-    where = f"clock.corners.{corner}"
     period = number(clock, "period_ns", "clock", path)
-    delay = number(timing, "delay_ns", where, path)
-    edge = number(timing, "edge_ns", where, path)
-    t_nol = number(timing, "t_nol_ns", where, path)
-
-    # every flat part of the bench clocks must be longer than zero
-    widths = {"F1 low": period / 2 + t_nol - edge, "F1d low": period / 2 + t_nol - delay - edge,
-              "F2 high": period / 2 - t_nol - edge, "F2d high": period / 2 + delay - t_nol - edge}
-    for name, width in widths.items():
-        if width <= 0:
-            raise BenchError(f"{path}: {where} gives {name} a width of {width:.4g} ns (delay {delay:g}, "
-                             f"edge {edge:g}, t_nol {t_nol:g}, period {period:g} ns)")
 
     branch = data.get("cells", {}).get("sampling_branch") if isinstance(data.get("cells"), dict) else None
     values = branch.get("values") if isinstance(branch, dict) else None
     if not isinstance(values, dict):
         raise BenchError(f"{path}: no values of cell sampling_branch")
-    parameters = {"period": period * 1e-9, "delay": delay * 1e-9, "edge": edge * 1e-9, "tnol": t_nol * 1e-9,
-                  "tmax": edge * 1e-9 / STEPS_PER_EDGE,
+    parameters = {"period": period * 1e-9,
                   "w_cs": number(values, "w_cs", "cells.sampling_branch.values", path),
                   "l_cs": number(values, "l_cs", "cells.sampling_branch.values", path)}
     if tone:
         parameters.update(read_tone(data, period, path))
     return parameters
+
+
+def with_clocks(parameters, timing, period):
+    """The parameters with the step that the shortest edge of the simulated phases allows."""
+    if abs(period - parameters["period"]) > 1e-15:
+        raise BenchError(f"the clock generator ran at {period:g} s, the sizing result gives {parameters['period']:g} s")
+    edge = min(min(rise, fall) for _, rise, _, fall in timing.values())
+    return dict(parameters, edge=edge, tmax=edge / STEPS_PER_EDGE)
 
 
 def read_tone(data, period_ns, path):
@@ -201,12 +196,13 @@ def well_nets(text):
 # ngspice
 # ---------------------------------------------------------------------------
 
-def compose(body, header, netlist, parameters):
-    """The run deck: the body's title, the header, the cells and the parameters, then the body."""
+def compose(body, header, netlist, parameters, clocks=()):
+    """The run deck: the body's title, the header, the cells, the parameters and the clock sources, then
+    the body."""
     lines = Path(body).read_text().splitlines()
     included = [f'.include "{header}"', f'.include "{netlist}"']
     values = [f".param {name} = {value!r}" for name, value in parameters.items()]
-    return "\n".join([lines[0], *included, *values, *lines[1:]]) + "\n"
+    return "\n".join([lines[0], *included, *values, *clocks, *lines[1:]]) + "\n"
 
 
 def simulate(folder, name, deck):
@@ -233,6 +229,27 @@ def simulate(folder, name, deck):
             line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
             raise BenchError(f"{path}: ngspice reported '{line}'")
     return done.stdout
+
+
+def included(paths):
+    """.include lines of the netlists, each of which must exist."""
+    lines = []
+    for path in paths:
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such netlist")
+        lines.append(f'.include "{Path(path).resolve()}"')
+    return lines
+
+
+def run_folder(names):
+    """The run folder of signoff, after the environment that it sets for each corner and sample."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff sets them for each corner and sample")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR = {folder} is not a folder")
+    return folder
 
 
 def printed(text, path, names):
@@ -300,8 +317,8 @@ def read_sfdr(text, path, periods):
     return first, found
 
 
-def run_sfdr(folder, parameters):
-    deck = compose(DECKS["sfdr"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], parameters)
+def run_sfdr(folder, parameters, clocks):
+    deck = compose(DECKS["sfdr"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], parameters, clocks)
     text = simulate(folder, "sampler_sfdr", deck)
     capacitance, periods = read_sfdr(text, folder / "sampler_sfdr.log", parameters["periods"])
     charges = folder / CHARGES
@@ -394,7 +411,7 @@ def read_echoed(text, path, pattern, word, count, unit):
     return lines
 
 
-def run_ref(folder, parameters):
+def run_ref(folder, parameters, clocks):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     try:
         text = netlist.read_text()
@@ -403,7 +420,7 @@ def run_ref(folder, parameters):
     devices = missing_devices(text)
     flat, wells = well_nets(text)
     switches = {"junctions": 0 if devices else 1, "wells": 0 if wells else 1, "flat": flat}
-    deck = compose(DECKS["ref"], os.environ["SIGNOFF_HEADER"], netlist, parameters | switches)
+    deck = compose(DECKS["ref"], os.environ["SIGNOFF_HEADER"], netlist, parameters | switches, clocks)
     log = simulate(folder, "sampler_ref", deck)
 
     lines = read_ref(log, folder / "sampler_ref.log", junctions=devices is None, wells=wells is None)
@@ -426,14 +443,18 @@ def main(arguments):
         print("usage: sampler_sfdr.py [ref]", file=sys.stderr)
         return 2
     try:
-        missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set; signoff sets them for each corner and sample")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        if not folder.is_dir():
-            raise BenchError(f"SIGNOFF_DIR = {folder} is not a folder")
+        folder = run_folder(ENVIRONMENT)
         parameters = read_sizing(SIZING, os.environ["SIGNOFF_CORNER"], tone=mode == "sfdr")
-        return run_sfdr(folder, parameters) if mode == "sfdr" else run_ref(folder, parameters)
+
+        # the phases of the clock generator's schematic at this corner and sample
+        import clock_gen
+        timing, period = clock_gen.simulated_timing(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"])
+        parameters = with_clocks(parameters, timing, period)
+        clocks = clock_gen.clock_sources(timing, period, "held" if mode == "sfdr" else "alternating")
+        print("clock phases from the clock generator's schematic at this corner: "
+              + ", ".join(f"{name} {1e9 * start:.3f}/{1e9 * rise:.3f}/{1e9 * flat:.3f}/{1e9 * fall:.3f}"
+                          for name, (start, rise, flat, fall) in timing.items()) + " ns (start/rise/flat/fall)")
+        return run_sfdr(folder, parameters, clocks) if mode == "sfdr" else run_ref(folder, parameters, clocks)
     except BenchError as error:
         print(f"sampler_{mode}: {error}", file=sys.stderr)
         return 1

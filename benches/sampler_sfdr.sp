@@ -3,8 +3,10 @@ sampler_sfdr
 * sampler_sfdr.sp   Sampled charge of the branch for a tone
 * ---------------------------------------------------------------------------
 
-* The runner puts the header, the cells and the corner's timing above this
-* body (period, delay, edge, tnol, tmax, fin, amplitude, periods, w_cs, l_cs).
+* The runner puts the header, the cells, the parameters (period, edge, tmax,
+* fin, amplitude, periods, w_cs, l_cs) and the clock sources above this body. The
+* clocks repeat one period of the clock generator's schematic, simulated
+* at the corner and sample, with F1 falling at the start of each period.
 
 .param d      = 1
 .param vcmi   = 0.45
@@ -23,20 +25,6 @@ Vcmi vcmi 0 {vcmi}
 * tone
 Vinp inp 0 sin({vcm}  {amplitude} {fin})
 Vinn inn 0 sin({vcm} {-amplitude} {fin})
-
-* clocks: F1 falls at the start of each period, F2 rises t_nol later
-Vf1    f1    0 pulse({vdd} 0 0       {edge} {edge} {period/2 + tnol - edge}         {period})
-Vf1b   f1b   0 pulse(0 {vdd} 0       {edge} {edge} {period/2 + tnol - edge}         {period})
-Vf1d   f1d   0 pulse({vdd} 0 {delay} {edge} {edge} {period/2 + tnol - delay - edge} {period})
-Vf1db  f1db  0 pulse(0 {vdd} {delay} {edge} {edge} {period/2 + tnol - delay - edge} {period})
-Vf2    f2    0 pulse(0 {vdd} {tnol}  {edge} {edge} {period/2 - tnol - edge}         {period})
-Vf2b   f2b   0 pulse({vdd} 0 {tnol}  {edge} {edge} {period/2 - tnol - edge}         {period})
-
-* DAC phases: F2d1 pulses while d is 1, F2d2 while d is 0
-Vf2d1  f2d1  0 pulse(0 {d * vdd}             {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
-Vf2d1b f2d1b 0 pulse({vdd} {vdd - d * vdd}   {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
-Vf2d2  f2d2  0 pulse(0 {vdd - d * vdd}       {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
-Vf2d2b f2d2b 0 pulse({vdd} {d * vdd}         {tnol} {edge} {edge} {period/2 + delay - tnol - edge} {period})
 
 * ideal virtual grounds
 Vsump sump 0 {vcmi}

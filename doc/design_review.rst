@@ -167,9 +167,10 @@ design review.
        delay, the falling edge and a gap of at least 0.1 ns at each corner.
        The OTA is sized with the T_settle of ss_cold.
      - tests/test_equations.py (t_nol counted from the fall of F1 to the rise
-       of F2, covering delay, fall and gap). The clock-generator bench comes
-       with the clock generator.
-     - 1, bench in 4
+       of F2, covering delay, fall and gap). In step 4 the rows clock_gap and
+       clock_settle on the extracted clock generator at every corner (section
+       4).
+     - 1 and 4
    * - B3
      - At ss_cold the plain gate rises from 295 ohm at 0.5 V to 1191 ohm at
        0.625 V, and the tracking error is about -38 dB. Width alone would
@@ -417,8 +418,9 @@ peaks at 0.854 V when the DAC uses d[n] and at 17.9 V after 8192 clocks when
 it uses d[n-1]. At zero input the delayed loop reaches 15.5 V after 1024
 clocks and 45 V after 8192 clocks, and it keeps growing.
 
-The clock generator is not built yet. The following rule applies to it and
-to the ports of first_integrator. F1 and F1d are high while clk is low, and
+The clock generator of step 4 follows the rule below, and its rows
+clock_phase and clock_capture hold it (section 4). The rule applies to the
+ports of first_integrator as well. F1 and F1d are high while clk is low, and
 F2, F2d1 and F2d2 are high while clk is high. d is captured on the rising
 edge of clk that ends F1, and F2d1 and F2d2 rise only after that edge. The
 quantizer must present d[n], decided from the samples of F1 in the same
@@ -445,10 +447,11 @@ bench of finding B2 measures the gap between F1d and F2d, but no check holds
 the order of F1 and F1d on which bottom-plate sampling relies. The case
 holds.
 
-sampler_sfdr runs at each corner with bench clocks whose delays and edges
-are those that the sizing predicts for clock_generator at that corner
-(doc/sampling_branch.rst, section 3). The clock generator and the
-integrator are not built yet. The following rules apply to them.
+sampler_sfdr ran at each corner with bench clocks whose delays and edges
+were those that the sizing predicted for clock_generator at that corner
+(doc/sampling_branch.rst, section 3). From step 4 it runs with the simulated
+phases of the generator (section 4). The following rules apply to the
+generator and the integrator.
 
 - The clock_generator bench measures at each corner that the fall of F1d
   starts after the fall of F1 has ended, and that the fall of F2d1 and F2d2
@@ -524,3 +527,67 @@ or run that covers each in step 3. The figures are those of doc/fc_ota.rst.
        leaves the measured gain curve, and a model test prints the peak at
        several starting phases (tests/test_modulator.py).
      - covered
+
+
+4. Findings of the CMFB and clock step
+======================================
+
+Finding B2 of the design review, the cases S4 and S5 of the second review
+and finding T4 of the review of the OTA step are listed in the next table
+with the runs that cover them in step 4. The runs are ``signoff run
+signoff/first_integrator.toml`` and ``finsizer compare --extracted`` of
+2026-12-23 on this commit, and their figures are those of
+doc/clock_generator.rst and doc/sc_cmfb.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - failing case
+     - covered by
+     - state
+   * - B2
+     - F1d is still falling when F2d rises, which shorts the input to a
+       reference through the bottom plate.
+     - The generator starts F2 only once x1d, the delayed side of F1d, has
+       switched, and the tool sizes it for a gap of 1.5 times 0.1 ns at
+       every corner. The row clock_gap (at least 0.1 ns, both gaps, true
+       phases and complements) and the row clock_settle (T_settle at least
+       6.3 ns by equation 14 on the simulated edges) are met on the
+       extracted generator at every corner. ``finsizer compare`` holds
+       T_settle against the prediction of equation 14 within 10 % at every
+       corner on the schematic.
+     - met
+   * - S4
+     - The phase of clk against F1 and F2 was undefined, and a DAC that
+       applies the previous bit makes the loop unstable.
+     - The row clock_phase (F1 falls after the rising edge of clk and rises
+       after its falling edge, F2 rises after F1 has fallen) and the row
+       clock_capture (d changing 0.3 ns before and after each rising edge
+       selects F2d1 or F2d2 by the bit at the edge in the next F2) are met
+       on the extracted generator at every corner.
+     - met
+   * - S5
+     - Fixed bench clocks hide slow edges of the generator, and a corner
+       where F1d falls before F1 loses bottom-plate sampling.
+     - The row clock_order (F1d and F1db switch off only after F1 and F1b,
+       F2d1 or F2d2 only after F2, in every period) is met on the extracted
+       generator at every corner. sampler_sfdr and sampler_ref run with the
+       phases of the generator's schematic simulated at their corner and
+       sample, in ``signoff run`` for the rows sfdr, sfdr_cold_mismatch and
+       ref_charge_linearity. The SFDR row of the integrator with its own
+       clocks comes with step 5.
+     - met, integrator row in step 5
+   * - T4
+     - The unequal slewing of the recycling form moves the output common
+       mode, which an ideal common-mode loop hides.
+     - ota_settle closes its common-mode loop through the schematic of
+       sc_cmfb. It still refuses its runs on the final-value check, so no
+       loop SFDR stands (signoff/pending). The excursion read from the
+       refused tt run on the schematic is 152 mV. The start-up of the output
+       common mode from both rails is held to 5 mV by ``finsizer compare
+       --extracted`` at every corner and is not met (21.6 mV to 121.2 mV on
+       the schematic, signoff/pending).
+     - open
+

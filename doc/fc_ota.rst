@@ -23,9 +23,11 @@ The output common mode is set through vcmfb at the NMOS devices MCP and MCN,
 which are placed in parallel with the mirror outputs at the folding nodes.
 They can steer up to I_t/4 into each side, which is the current that the
 unequal slewing of the recycling form takes out of the output common mode
-(review finding T4). The SC CMFB of step 4 drives vcmfb. Until it is drawn,
-the benches use a switched-capacitor CMFB of ideal switches with the sense
-and refresh capacitors of the design file (0.08 pF and 0.02 pF).
+(review finding T4). The SC CMFB sc_cmfb of step 4 drives vcmfb
+(doc/sc_cmfb.rst). The runs of step 3 in this datasheet used a
+switched-capacitor CMFB of ideal switches with sense and refresh capacitors
+of 0.08 pF and 0.02 pF, and ota_settle has closed its loop through the
+schematic of sc_cmfb since step 4.
 
 The bias network is drawn in the cell. MB0 is the diode of iref, and MB1,
 MB2 and MB4 copy 10 uA each into PMOS diodes. MPB1 with its cascode MPB1C
@@ -647,6 +649,17 @@ Read without the final-value check, the schematic fractions of the 60 ns
 runs give 40.6 dB at tt (section 6.1). At ss_hot and ss_cold the modulator
 refuses them, because the output tone lies 1.7 dB below the input tone,
 outside its 1 dB window.
+
+With sc_cmfb in place of the CMFB of ideal switches (step 4), the sign-off
+run of 2026-12-23 on the extracted OTA still refuses ota_settle at every
+corner: 10, 20, 14 and 12 of the 42 points (tt, ss_hot, ss_cold, ff_cold)
+move by more than 1e-5 of their step over the last 10 ns of F2, at most
+1.86e-3 at ss_hot. Read from those logs without the check, the largest
+unsettled part is 0.331, 0.406, 0.332 and 0.217, the common-mode excursion
+138 mV, 136 mV, 158 mV and 137 mV, and the loop SFDR at tt 41.7 dB (third
+harmonic). At ss_hot and ss_cold the modulator refuses the fractions
+(output tone 2.3 dB below the input tone) and at ff_cold a fraction of
+1.0023.
 
 The plot of the loop spectrum below shows the modulator on the predicted
 curves only, for the same reason.

@@ -966,6 +966,10 @@ def main(arguments):
     rows, seconds = compare_ota(sizing, out, arguments.extracted)
     print_ota(rows, seconds, out)
 
+    # clock generator and CMFB at every corner
+    from finsizer.compare_clocking import compare_clocking
+    compare_clocking(sizing, out, arguments.extracted)
+
     schematic = simulate(schematic=True)
     extracted = simulate(schematic=False) if arguments.extracted else None
     rows = agreement(sizing, schematic, extracted)

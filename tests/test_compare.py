@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from finsizer import compare
+from finsizer import compare, compare_clocking
 from finsizer.errors import FinsizerError
 from finsizer.sizing_file import read_sizing
 
@@ -565,3 +565,77 @@ def test_loop_plot_against_ota_settle():
         assert isinstance(simulated, str) and simulated in compare.refusal(row["reason"])
     else:
         assert simulated["sfdr_db"] == pytest.approx(row["schematic"], abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Clock generator and CMFB
+# ---------------------------------------------------------------------------
+
+CORNERS = {"tt", "ss_hot", "ss_cold", "ff_cold"}
+
+
+def clock_figures(t_settle, **changes):
+    figures = {"t_settle_ns": t_settle, "gap_min_ns": 0.3, "gap_f1d_f2d_ns": 0.4, "gap_f2d_f1_ns": 0.3,
+               "delay_ns": 0.5, "edge_max_ns": 0.15, "skew_f1_ns": 0.1, "skew_f2_ns": 0.01, "order": 1, "phase": 1,
+               "capture": 1, "idd_ua": 2000.0}
+    figures.update(changes)
+    return figures
+
+
+@pytest.mark.parametrize("schematic, within", [(7.699, True), (7.701, False), (6.301, True), (6.299, False)])
+def test_settling_time_band_just_inside_and_just_past_in_both_senses(schematic, within):
+    # predicted 7.0 ns: 10 % is 0.7 ns either way
+    rows = compare_clocking.clock_rows({"clock": {"corners": {"tt": {"t_settle_ns": 7.0}}}},
+                                       {"tt": clock_figures(schematic)})
+    assert rows[0]["within"] is within
+    assert rows[0]["error_pct"] == pytest.approx(100 * (schematic - 7.0) / 7.0)
+
+
+def test_settling_time_without_a_prediction_fails():
+    with pytest.raises(FinsizerError, match="no predicted T_settle of the clock generator at ss_cold"):
+        compare_clocking.clock_rows({"clock": {"corners": {"tt": {"t_settle_ns": 7.0}}}},
+                                    {"ss_cold": clock_figures(7.0)})
+
+
+def test_extracted_clock_run_missing_a_corner_fails():
+    sizing = {"clock": {"corners": {"tt": {"t_settle_ns": 7.0}, "ss_hot": {"t_settle_ns": 6.9}}}}
+    with pytest.raises(FinsizerError, match="no extracted run of the clock generator at ss_hot"):
+        compare_clocking.clock_rows(sizing, {"tt": clock_figures(7.0), "ss_hot": clock_figures(6.9)},
+                                    {"tt": clock_figures(7.0)})
+
+
+@pytest.mark.parametrize("schematic, extracted, met", [(4.99, None, True), (5.01, None, False), (4.0, 5.01, False),
+                                                       (6.0, 4.99, True)])
+def test_cmfb_error_just_inside_and_just_past_the_limit(schematic, extracted, met):
+    # the extracted figure stands where there is one
+    sizing = {"cells": {"sc_cmfb": {"error_mv": 5.0,
+                                    "predicted": {"tt": {"error_from_vss_mv": 3.0, "error_from_vdd_mv": 4.0}}}}}
+    rows = compare_clocking.cmfb_rows(sizing, {"tt": {"cm_error_mv": schematic}},
+                                      None if extracted is None else {"tt": {"cm_error_mv": extracted}})
+    assert rows[0]["met"] is met
+    assert rows[0]["predicted"] == 4.0
+
+
+def clocking_run():
+    path = Path("build/compare/clocking.json")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make test runs finsizer compare first")
+    return json.loads(path.read_text())
+
+
+def test_settling_time_within_the_band_at_every_corner():
+    rows = clocking_run()["clock"]
+    assert {row["corner"] for row in rows} == CORNERS
+    for row in rows:
+        assert row["within"], f"{row['corner']}: predicted {row['predicted']} ns, " \
+                              f"schematic {row['schematic']['t_settle_ns']} ns"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the output common mode of the integrator with sc_cmfb stays "
+                                       "21.6 mV to 121.2 mV off vcm after 32 clocks on the schematic and 26.8 mV "
+                                       "to 139.6 mV on the extracted cell, against 5 mV "
+                                       "(signoff/pending, finsizer:cell:sc_cmfb:startup; doc/sc_cmfb.rst, section 6)")
+def test_cmfb_start_up_within_the_limit_at_every_corner():
+    rows = clocking_run()["cmfb"]
+    assert {row["corner"] for row in rows} == CORNERS
+    assert all(row["met"] for row in rows), [(row["corner"], row.get("extracted", row["schematic"])) for row in rows]

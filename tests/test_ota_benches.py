@@ -19,6 +19,7 @@ from sampler_sfdr import BenchError  # noqa: E402
 CASES    = Path(__file__).resolve().parent / "cases/ota"
 STAND_IN = CASES / "linear_ota.spice"
 BRANCH   = CASES / "ideal_branch.spice"
+CMFB     = CASES / "ideal_cmfb.spice"
 SIZING   = CASES / "sizing.json"
 
 BOLTZMANN = 1.380649e-23
@@ -137,19 +138,12 @@ def test_input_noise_of_a_resistor(folder):
 # ota_settle: sizing result
 # ---------------------------------------------------------------------------
 
-def test_timing_and_cmfb_of_the_sizing_result():
+def test_timing_of_the_sizing_result():
     parameters = runner.read_sizing(SIZING)
-    assert parameters["delay"] == pytest.approx(0.3e-9)
-    assert parameters["edge"] == pytest.approx(0.15e-9)
-    assert parameters["tnol"] == pytest.approx(0.55e-9)
-    assert parameters["cc"] == pytest.approx(0.08e-12)
-    assert parameters["cr"] == pytest.approx(0.02e-12)
+    assert parameters == pytest.approx({"delay": 0.3e-9, "edge": 0.15e-9, "tnol": 0.55e-9})
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('"refresh_pf": 0.02', '"refresh": 0.02', r"sizing.json: no cmfb.refresh_pf in the sizing result"),
-    ('"sense_pf": 0.08', '"sense_pf": -0.08', r"sizing.json: cmfb.sense_pf = -0.08 is not a positive number"),
-    ('"cmfb"', '"cmfb_old"', r"sizing.json: no cmfb section with sense_pf and refresh_pf"),
     ('"tt": {', '"typ": {', r"sizing.json: no clock timing of corner tt"),
     ('"t_nol_ns": 0.55', '"t_nol_ns": 0.44', r"t_nol 0.44 ns below delay 0.3 ns plus edge 0.15 ns"),
 ])
@@ -357,7 +351,7 @@ def test_settling_of_a_linear_stand_in(tmp_path, monkeypatch, capsys):
     environment(tmp_path, monkeypatch, netlist)
     fake_modulator(tmp_path, monkeypatch, "loop_sfdr_db = 80.1\nloop_sndr_db = 85.2\nloop_peak_v = 0.9\n")
 
-    assert runner.main(["--branch", str(BRANCH)]) == 0, capsys.readouterr().err
+    assert runner.main(["--branch", str(BRANCH), "--branch", str(CMFB)]) == 0, capsys.readouterr().err
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
     expected = 1 - settled_by_hand(1.76e-3, 1000, 6.3e-9 + 0.15e-9)
     for name in ("settled_0p00_m0p75", "settled_0p00_p0p10"):

@@ -18,6 +18,10 @@ CASES  = Path(__file__).resolve().parent / "cases/sampler"
 SIZING = CASES / "sizing.json"
 IDEAL  = CASES / "ideal_branch.spice"
 
+# stand-ins of the cells that the runner's clock generator run includes
+STAND_INS = {"clock_generator": "ideal_generator.spice", "sampling_branch": "ideal_branch.spice",
+             "tgate_in": "ideal_gates.spice", "tgate_ref": "ideal_gates.spice", "sc_cmfb": "ideal_cmfb.spice"}
+
 
 def printed(name, value):
     return f"{name} = {value:.10e}"
@@ -69,13 +73,20 @@ def schematic_netlist(drop=None):
 # ---------------------------------------------------------------------------
 
 def test_timing_of_a_corner():
-    # tt: edge 0.15 ns gives a step of at most 0.15 ns; 3 + 64 periods; 1 MHz
+    # 3 + 64 periods of 15.625 ns; 1 MHz; the step follows the shortest simulated edge
     parameters = runner.read_sizing(SIZING, "tt")
     assert parameters["period"] == pytest.approx(15.625e-9)
-    assert parameters["delay"] == pytest.approx(0.3e-9)
-    assert parameters["tnol"] == pytest.approx(0.55e-9)
-    assert parameters["tmax"] == pytest.approx(0.15e-9)
     assert parameters["fin"] == pytest.approx(1e6)
+    timing = {"f1": (0.0, 0.15e-9, 7e-9, 0.2e-9), "f2": (0.5e-9, 0.12e-9, 6e-9, 0.3e-9)}
+    clocked = runner.with_clocks(parameters, timing, 15.625e-9)
+    assert clocked["edge"] == pytest.approx(0.12e-9)
+    assert clocked["tmax"] == pytest.approx(0.12e-9)
+
+
+def test_clock_of_another_period_fails():
+    parameters = runner.read_sizing(SIZING, "tt")
+    with pytest.raises(BenchError, match="the clock generator ran at 1.6e-08 s, the sizing result gives 1.5625e-08 s"):
+        runner.with_clocks(parameters, {"f1": (0.0, 1e-10, 7e-9, 1e-10)}, 16e-9)
     assert parameters["periods"] == 67
     assert parameters["w_cs"] == 22.21
 
@@ -98,8 +109,7 @@ def test_garbled_sizing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('"edge_ns": 0.15', '"edge_ns": "0.15"', r"clock.corners.tt.edge_ns = '0.15' is not a positive number"),
-    ('"t_nol_ns": 0.55', '"t_nol_ns": 7.7', r"clock.corners.tt gives F2 high a width of -0.0375 ns"),
+    ('"period_ns": 15.625', '"period_ns": "15.625"', r"clock.period_ns = '15.625' is not a positive number"),
     ('"frequency_mhz": 1.0', '"frequency_mhz": 1.1', r"tone.frequency_mhz = 1.1 makes 1.1 cycles in 64 periods"),
     ('"samples": 64', '"samples": 63', r"tone.samples = 63, but the FFT takes 64"),
 ])
@@ -312,6 +322,9 @@ def run_stand_in(tmp_path, monkeypatch, capsys, mode, section="tt"):
     header.write_text(f'.lib "{library}" {section}\n.option seed=3\n.temp 27\n.param vdd=1.5\n')
     (tmp_path / "build/sizing").mkdir(parents=True)
     shutil.copy(SIZING, tmp_path / "build/sizing/first_integrator.json")
+    (tmp_path / "build/spice").mkdir(parents=True)
+    for cell, name in STAND_INS.items():
+        shutil.copy(CASES / name, tmp_path / f"build/spice/{cell}.spice")
     (tmp_path / "run").mkdir()
     environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": IDEAL,
                    "SIGNOFF_DIR": tmp_path / "run"}
@@ -343,13 +356,14 @@ def test_mismatch_sample_stays_across_both_runs(tmp_path, monkeypatch, capsys):
 
 
 def test_stand_in_with_real_references(tmp_path, monkeypatch, capsys):
-    # 1 mA while F2 is high: mean 1 mA (T/2 - t_nol) / T = 464.8 uA, peak 1000 uA
+    # 1 mA x v(f2)/vdd from the stand-in generator: a flat top of T/2 - 0.85 = 6.9625 ns and two
+    # ramps of 0.15 ns give a mean of 1 mA x 7.1125 / 15.625 = 455.2 uA, and a peak of 1000 uA
     # wells at the rails: pw of XIN_P against inp (0.5 V to 1.0 V) peaks at -500 mV,
     # nw of XR1_P against refp at 1.25 - 1.5 = -250 mV
     code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "ref")
     assert code == 0, output.err
     assert figures["charge_error_pct"] < 0.01
-    assert figures["idd_mean_ua"] == pytest.approx(464.8, abs=0.2)
+    assert figures["idd_mean_ua"] == pytest.approx(455.2, abs=0.2)
     assert figures["idd_peak_ua"] == pytest.approx(1000.0, abs=0.1)
     assert figures["well_xin_p_pw_a_mv"] == pytest.approx(-500.0, abs=0.5)
     assert figures["well_xr1_p_nw_a_mv"] == pytest.approx(-250.0, abs=0.5)
@@ -389,41 +403,3 @@ print nfet nfet_bulk pfet pfet_bulk
     assert values["nfet"] == pytest.approx(values["nfet_bulk"], rel=0.01)
     assert values["pfet"] == pytest.approx(values["pfet_bulk"], rel=0.01)
 
-
-# ---------------------------------------------------------------------------
-# Bench clocks
-# ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("bench, bit", [("sfdr", 1), ("sfdr", 0), ("ref", 1)])
-def test_bench_clocks_follow_the_timing(tmp_path, bench, bit):
-    # tt: delay 0.3, edge 0.15, t_nol 0.55, T 15.625 ns; each edge crosses mid-supply half an edge after it starts
-    clocks = [line for line in runner.DECKS[bench].read_text().splitlines() if line.startswith("Vf")]
-    dac, other = ("f2d1", "f2d2") if bit else ("f2d2", "f2d1")
-    deck = "\n".join(["clocks", ".param vdd=1.5 d=" + str(bit),
-                      ".param period=15.625n delay=0.3n edge=0.15n tnol=0.55n", *clocks,
-                      *(f"R{index} {line.split()[1]} 0 1k" for index, line in enumerate(clocks)),
-                      ".tran 1p 16n", ".control", "run",
-                      "meas tran f1_fall when v(f1)=0.75 fall=1",
-                      "meas tran f1b_rise when v(f1b)=0.75 rise=1",
-                      "meas tran f1d_fall when v(f1d)=0.75 fall=1",
-                      "meas tran f2_rise when v(f2)=0.75 rise=1",
-                      "meas tran f2_fall when v(f2)=0.75 fall=1",
-                      f"meas tran dac_rise when v({dac})=0.75 rise=1",
-                      f"meas tran dac_fall when v({dac})=0.75 fall=1",
-                      f"meas tran dacb_fall when v({dac}b)=0.75 fall=1",
-                      "meas tran f1_rise when v(f1)=0.75 rise=1",
-                      "meas tran f1d_rise when v(f1d)=0.75 rise=1",
-                      f"meas tran other_peak max v({other}) from=0 to=15.625n",
-                      "let other_peak_v = other_peak", "print other_peak_v",
-                      *(f"let {name}_ns = 1e9 * {name}\nprint {name}_ns" for name in
-                        ("f1_fall", "f1b_rise", "f1d_fall", "f2_rise", "f2_fall", "dac_rise", "dac_fall",
-                         "dacb_fall", "f1_rise", "f1d_rise")),
-                      ".endc", ".end"])
-    text = runner.simulate(tmp_path, "clocks", deck + "\n")
-    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()
-             if line.endswith(tuple("0123456789")) and "_ns = " in line or line.startswith("other_peak_v = ")}
-    expected = {"f1_fall": 0.075, "f1b_rise": 0.075, "f1d_fall": 0.375, "f2_rise": 0.625, "f2_fall": 7.8875,
-                "dac_rise": 0.625, "dac_fall": 8.1875, "dacb_fall": 0.625, "f1_rise": 8.4375, "f1d_rise": 8.4375}
-    for name, time in expected.items():
-        assert found[f"{name}_ns"] == pytest.approx(time, abs=1e-3), name
-    assert found["other_peak_v"] == pytest.approx(0.0, abs=1e-9)

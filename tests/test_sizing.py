@@ -148,8 +148,21 @@ def test_fingers_round_to_whole_fingers():
 
 
 def test_tracking_time_from_equation_14():
-    # t_nol = 0.45 + 0.225 + 0.1 = 0.775 ns; 7.8125 - 0.775 - 2 x 0.225 = 6.5875 ns
-    assert sizing.tracking_time(design()) == pytest.approx(6.5875e-9)
+    # t_nol 0.775 ns, edges 0.225 ns: 7.8125 - 0.775 - 2 x 0.225 = 6.5875 ns
+    timing = {"period_ns": 15.625, "corners": {"ss_cold": {"t_nol_ns": 0.775, "edge_ns": 0.225}}}
+    assert sizing.tracking_time(timing, "ss_cold") == pytest.approx(6.5875e-9)
+
+
+def test_tracking_time_of_the_generator():
+    # the generator's own prediction stands where the timing has one
+    timing = {"period_ns": 15.625, "corners": {"ss_cold": {"t_nol_ns": 0.775, "edge_ns": 0.225, "t_track_ns": 5.9}}}
+    assert sizing.tracking_time(timing, "ss_cold") == pytest.approx(5.9e-9)
+
+
+def test_tracking_time_of_a_missing_corner_fails():
+    timing = {"period_ns": 15.625, "corners": {"tt": {"t_nol_ns": 0.55, "edge_ns": 0.15}}}
+    with pytest.raises(FinsizerError, match="the clock timing has no corner 'nokit_corner'"):
+        sizing.tracking_time(timing, "nokit_corner")
 
 
 # ---------------------------------------------------------------------------

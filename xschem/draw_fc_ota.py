@@ -68,14 +68,15 @@ PITCH_X = 260
 PITCH_Y = 240
 
 
-def device(index, name, kind, drain, gate, source, bulk):
+def device(index, name, kind, drain, gate, source, bulk, key=None):
     x = (index % COLUMNS) * PITCH_X
     y = (index // COLUMNS) * PITCH_Y
     model = "nfet_01v8_lvt" if kind == "n" else "pfet_01v8_lvt"
     top, bottom = (drain, source) if kind == "n" else (source, drain)
     tag = name.lower()
+    key = key or tag
     lines = [f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}",
-             PROPERTIES.format(key=tag, model=model),
+             PROPERTIES.format(key=key, model=model),
              f"N {x + 20} {y - 30} {x + 20} {y - 60} {{lab={top}}}",
              f"N {x + 20} {y + 30} {x + 20} {y + 60} {{lab={bottom}}}",
              f"N {x - 20} {y} {x - 60} {y} {{lab={gate}}}",
@@ -87,16 +88,27 @@ def device(index, name, kind, drain, gate, source, bulk):
     return lines
 
 
-def schematic():
+def heading(title, origin, notes):
+    """The file header, the title, the line that names the writer and the notes."""
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"T {{{TITLE}}} -40 -420 0 0 0.4 0.4 {{}}",
-             "T {Written by xschem/draw_fc_ota.py from its device list.} -40 -385 0 0 0.25 0.25 {}"]
-    for row, note in enumerate(NOTES):
+             f"T {{{title}}} -40 -420 0 0 0.4 0.4 {{}}",
+             f"T {{{origin}}} -40 -385 0 0 0.25 0.25 {{}}"]
+    for row, note in enumerate(notes):
         lines.append(f"T {{{note}}} -40 {-355 + 25 * row} 0 0 0.25 0.25 {{}}")
+    return lines
+
+
+def pins(ports):
+    """One pin symbol for each (port, kind), in the order of the symbol."""
+    return [f"C {{{kind}.sym}} -300 {-160 + 20 * row} 0 0 {{name=p{row} lab={port}}}"
+            for row, (port, kind) in enumerate(ports)]
+
+
+def schematic():
+    lines = heading(TITLE, "Written by xschem/draw_fc_ota.py from its device list.", NOTES)
     for index, entry in enumerate(DEVICES):
         lines += device(index, *entry)
-    for row, (port, kind) in enumerate(PORTS):
-        lines.append(f"C {{{kind}.sym}} -300 {-160 + 20 * row} 0 0 {{name=p{row} lab={port}}}")
+    lines += pins(PORTS)
     return "\n".join(lines) + "\n"
 
 

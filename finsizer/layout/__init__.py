@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from finsizer.errors import FinsizerError
-from finsizer.layout import fc_ota, sampling_branch, tgate
+from finsizer.layout import clock_generator, fc_ota, sampling_branch, sc_cmfb, tgate
 from finsizer.layout.drawing import LATCHUP, check_latchup, db, draw_devices
 from finsizer.layout.placement import check_placement, write_placement
 from finsizer.layout.tgate import BAND_WIDTH, CELLS, GATE_TRUNK, PORTS, cell_devices, cell_rows, split
@@ -13,7 +13,9 @@ from finsizer.sizing_file import read_sizing
 
 BRANCH = sampling_branch.NAME
 OTA    = fc_ota.NAME
-KNOWN  = CELLS + (BRANCH, OTA)
+CMFB   = sc_cmfb.NAME
+CLOCK  = clock_generator.NAME
+KNOWN  = CELLS + (BRANCH, OTA, CMFB, CLOCK)
 
 __all__ = ["BAND_WIDTH", "BRANCH", "CELLS", "GATE_TRUNK", "KNOWN", "LATCHUP", "OTA", "PORTS", "cell_devices",
            "cell_rows", "check_latchup", "main", "split"]
@@ -49,6 +51,11 @@ def main(arguments):
     if OTA in names:
         ota = fc_ota.plan(path, data)
         wanted.update(ota.wanted)
+    others = {}
+    for module in (sc_cmfb, clock_generator):
+        if module.NAME in names:
+            others[module.NAME] = (module, module.plan(path, data))
+            wanted.update(others[module.NAME][1].wanted)
 
     out = Path(arguments.out)
     paths = draw_devices(wanted, out.parent / "devices")
@@ -62,6 +69,9 @@ def main(arguments):
             _, size, _ = tgate.draw(layout, name, *gates[name], paths)
         elif name == OTA:
             _, size, placement = fc_ota.draw(layout, ota, paths)
+        elif name in others:
+            module, found = others[name]
+            _, size = module.draw(layout, found, paths)
         else:
             drawn = {}
             for cell, (devices, rows) in gates.items():

@@ -500,6 +500,7 @@ TRACK_SPACE   = 200
 TRACK_WIDE    = 800      # widest track over a diffusion
 CHANNEL_GAP   = 200      # device content to a channel of tracks below it
 EDGE          = 200      # track beyond its last via
+WIDE_METAL    = 3000     # met1 as wide and as tall keeps 280 nm from other met1 (met1.3b)
 
 
 @dataclass(frozen=True)
@@ -539,38 +540,42 @@ def nets_of(units):
     return channel, gates
 
 
-def stacked_tracks(nets, start, step):
+def stacked_tracks(levels, start, step):
+    """Track spans of the nets in levels ({net: level}), one step apart from start."""
     return {net: (start + i * step, start + i * step + TRACK) if step > 0 else
-            (start + i * step - TRACK, start + i * step) for i, net in enumerate(nets)}
+            (start + i * step - TRACK, start + i * step) for net, i in levels.items()}
 
 
-def band(prints, units, wide=()):
+def band(prints, units, wide=(), widest=TRACK_WIDE, levels=None):
     """Where the tracks of a row of units lie, for every net that the units use.
 
-    Tracks of the nets in wide may take up to TRACK_WIDE over the diffusion; the others keep to TRACK."""
+    Tracks of the nets in wide may take up to widest over the diffusion; the others keep to TRACK. Each net has a
+    level of its own unless levels ({net: level} of the channel and of the gates) puts some nets on one."""
     found = [prints[unit.cell] for unit in units]
     channel, gates = nets_of(units)
+    channel_levels, gate_levels = levels or ({net: i for i, net in enumerate(channel)},
+                                             {net: i for i, net in enumerate(gates)})
     low = max(strip.bottom - item.diff.top for item in found for strip in item.strips)
     high = min(strip.top - item.diff.top for item in found for strip in item.strips)
     content_low = min(item.content.bottom - item.diff.top for item in found)
 
     # channel tracks over the diffusion, or below it
-    count = len(channel)
-    width = min(TRACK_WIDE, ((high - low - (count - 1) * TRACK_SPACE) // count) // GRID * GRID)
+    count = max(channel_levels.values()) + 1
+    width = min(widest, ((high - low - (count - 1) * TRACK_SPACE) // count) // GRID * GRID)
     over = width >= TRACK
     if over:
         step = (high - low - width) // max(1, count - 1) // GRID * GRID if count > 1 else 0
         start = high - width if count > 1 else snap((low + high - width) // 2)
         spans = {net: (start - i * step, start - i * step + (width if net in wide else TRACK))
-                 for i, net in enumerate(channel)}
+                 for net, i in channel_levels.items()}
         bottom = content_low
     else:
-        spans = stacked_tracks(channel, content_low - CHANNEL_GAP, -(TRACK + TRACK_SPACE))
+        spans = stacked_tracks(channel_levels, content_low - CHANNEL_GAP, -(TRACK + TRACK_SPACE))
         bottom = min(span[0] for span in spans.values())
 
     # gate tracks
     start = max(pad.bottom - item.diff.top for item in found for pad in item.above)
-    gate_spans = stacked_tracks(gates, start, TRACK + TRACK_SPACE)
+    gate_spans = stacked_tracks(gate_levels, start, TRACK + TRACK_SPACE)
     top = max([item.content.top - item.diff.top for item in found] + [span[1] for span in gate_spans.values()])
     return Band(spans, gate_spans, over, bottom, top)
 
@@ -614,9 +619,20 @@ def wire_row(canvas, units, placed, shape, diff_top):
         left, right = left - grow, right + grow
         bottom = min(pad.bottom for pad in row.above)
         low, high = reach(unit.gate, shape.gates[unit.gate], right)
-        canvas.rect("met1", left, bottom, right, high)
-        canvas.cuts("via1", VIA1, VIA1_PITCH, left + VIA1_ENCLOSE, low + VIA1_ENCLOSE, right - VIA1_ENCLOSE,
-                    high - VIA1_ENCLOSE)
+        if min(right - left, high - bottom) < WIDE_METAL:
+            canvas.rect("met1", left, bottom, right, high)
+            canvas.cuts("via1", VIA1, VIA1_PITCH, left + VIA1_ENCLOSE, low + VIA1_ENCLOSE, right - VIA1_ENCLOSE,
+                        high - VIA1_ENCLOSE)
+            continue
+
+        # A block this wide and tall would need the wide-metal spacing from the strips just below the contacts,
+        # so a bar joins the contacts and a column rises from each to the track.
+        canvas.rect("met1", left, bottom, right, max(pad.top for pad in row.above))
+        for pad in row.above:
+            grow = max(0, VIA1 + 2 * VIA1_ENCLOSE - pad.width() + 2 * GRID - 1) // (2 * GRID) * GRID
+            canvas.rect("met1", pad.left - grow, bottom, pad.right + grow, high)
+            canvas.cuts("via1", VIA1, VIA1_PITCH, pad.left - grow + VIA1_ENCLOSE, low + VIA1_ENCLOSE,
+                        pad.right + grow - VIA1_ENCLOSE, high - VIA1_ENCLOSE)
     return [(net, *span) for (net, _), span in ends.items()]
 
 

@@ -3,19 +3,23 @@
 # ---------------------------------------------------------------------------
 
 from finsizer import equations
+from finsizer.errors import FinsizerError
 from finsizer.sizing.common import METHOD, NMOS, PMOS
 
 DRIVE_LENGTH = 0.35       # um, the shortest length of the tables
 DRIVE_FINGER = 4.0        # um, a finger width of the tables
 
 
-def tracking_time(design):
-    """Tracking time of F1d at the sizing corner, by equation 14."""
-    clock = design["clock"]
-    slow = clock["sizing_corner"]
-    period = 1e-6 / clock["frequency_mhz"]
-    t_nol = equations.nonoverlap(slow["delay_ns"] * 1e-9, slow["edge_ns"] * 1e-9, clock["gap_ns"] * 1e-9)
-    return equations.settle_time(period, t_nol, slow["edge_ns"] * 1e-9, slow["edge_ns"] * 1e-9)
+def tracking_time(timing, corner):
+    """Tracking time of F1d at a corner of the clock timing, by equation 14 (the generator's own
+    prediction where the timing has one)."""
+    if corner not in timing["corners"]:
+        raise FinsizerError(f"the clock timing has no corner {corner!r}")
+    slow = timing["corners"][corner]
+    if "t_track_ns" in slow:
+        return slow["t_track_ns"] * 1e-9
+    edge = slow["edge_ns"] * 1e-9
+    return equations.settle_time(timing["period_ns"] * 1e-9, slow["t_nol_ns"] * 1e-9, edge, edge)
 
 
 def drive_factor(tables, corner, reference):
@@ -33,7 +37,7 @@ def drive_factor(tables, corner, reference):
 
 
 def corner_timing(tables, design, corners):
-    """The clock generator's predicted delay and edges at every corner, scaled from the typical ones."""
+    """Delay and edges at every corner scaled from the typical ones: the first guess of the generator's."""
     clock = design["clock"]
     reference = corners[0]
     timing = {}

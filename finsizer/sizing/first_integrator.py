@@ -10,7 +10,7 @@ from pathlib import Path
 from finsizer import equations
 from finsizer.corners import read_corners
 from finsizer.errors import FinsizerError, read_toml
-from finsizer.sizing import sampling_branch
+from finsizer.sizing import clock_generator, sampling_branch
 from finsizer.sizing.clock import corner_timing, tracking_time
 from finsizer.sizing.common import SizingFailure, mobility_ratio, ron_curve, signal_points
 from finsizer.sizing.tgate import size_gate, tgate_cell
@@ -25,8 +25,14 @@ REQUIRED = {
     "top_switch": ("f1_ohm_max", "f2_ohm_max", "length_um", "finger_um", "width_max_um", "margin"),
     "sfdr":       ("corner", "min_db"),
     "tone":       ("frequency_mhz", "amplitude_v", "lead_in", "samples"),
+    "cmfb":       ("unit_ff", "unit_side_min_um", "finger_um", "length_um", "nmos_fingers", "pmos_fingers_max",
+                   "clocks", "feedback_min", "error_mv"),
 }
 NAMES = {("tgate", "mobility_corner"), ("sfdr", "corner")}
+GENERATOR = ("clk_edge_ns", "capture_margin_ns", "wire_ff", "drain_ff_per_um", "route_ff", "fanout", "delay_stages", "feedback_pairs", "feedback_pairs_max",
+             "gap_margin", "delay_lengths_um", "cross_lengths_um", "skew_pairs", "flop_fanout",
+             "capture_lengths_um")
+PASSES = 4
 
 
 # ---------------------------------------------------------------------------
@@ -50,9 +56,17 @@ def read_design(path):
             design[table]["finger_um"] = listed_finger(design[table]["finger_um"])
         except FinsizerError as error:
             raise FinsizerError(f"{path}: [{table}] {error}") from None
-    for key in ("delay_ns", "edge_ns"):
-        if design["clock"].get("sizing_corner", {}).get(key) is None:
-            raise FinsizerError(f"{path}: [clock.sizing_corner] {key} is missing")
+    generator = design.get("clock_generator", {})
+    for key in GENERATOR:
+        value = generator.get(key)
+        values = value if isinstance(value, list) else [value]
+        if not values or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in values):
+            raise FinsizerError(f"{path}: [clock_generator] {key} = {value!r} is missing or not a number")
+        if any(item < 0 for item in values):
+            raise FinsizerError(f"{path}: [clock_generator] {key} = {value!r} is negative")
+    drawn = design["cmfb"].get("drawn_units")
+    if not (isinstance(drawn, list) and len(drawn) == 2 and all(isinstance(item, int) and item > 0 for item in drawn)):
+        raise FinsizerError(f"{path}: [cmfb] drawn_units = {drawn!r} is not two whole numbers of units")
     bulk = design["tgate"].get("bulk_switch", {})
     for key in ("w_um", "l_um"):
         if not isinstance(bulk.get(key), (int, float)) or bulk[key] <= 0:
@@ -90,27 +104,48 @@ def size_design(design, tables, corners):
     mu_n_cox, mu_p_cox = mobility_ratio(tables, gate["mobility_corner"], finger, length, gate["mobility_vov"])
     ratio = equations.pmos_to_nmos_ratio(mu_n_cox, mu_p_cox)
 
-    # top-plate switches, clock timing and the settling target of the input gate
+    # Top-plate switches, clock timing and the gates. The clock generator
+    # drives the gates, and its timing sets the gates' settling target, so
+    # the two are sized in turn until the gates stay the same.
     switches = {name: sampling_branch.size_top_switch(tables, design, corners, design["top_switch"][f"{name}_ohm_max"])
                 for name in ("f1", "f2")}
     switch = switches["f1"]
     timing = corner_timing(tables, design, corners)
-    t_track = tracking_time(design)
-    tau = t_track / equations.settle_time_constants(gate["settle_db"])
-    target_in = tau / (design["capacitors"]["cs_pf"] * 1e-12) - design["top_switch"]["f1_ohm_max"]
-    target_ref = gate["ref_ohm_max"]
-
-    # gates: on-resistance first, then the input gate widened for the SFDR target
     voltages = signal_points(levels)
     ends = [levels["refn"], levels["refp"]]
-    widths_ref, worst_ref = sized_or_best(lambda: size_gate(tables, design, corners, ratio, target_ref, ends), misses)
-    widths_in, worst_in = sized_or_best(lambda: size_gate(tables, design, corners, ratio, target_in, voltages), misses)
-    ron_in = dict(widths_in)
-    widths_in, sfdr_target = sized_or_best(
-        lambda: sampling_branch.widen_for_sfdr(tables, design, corners, ratio, ron_in, switch, timing), misses)
-    for widths in (widths_in, widths_ref):
-        widths.pop("ron_max_ohm", None)
-        widths.pop("sfdr_db", None)
+    previous = None
+    for _ in range(PASSES):
+        pass_misses = []
+        t_track = tracking_time(timing, design["sfdr"]["corner"])
+        tau = t_track / equations.settle_time_constants(gate["settle_db"])
+        target_in = tau / (design["capacitors"]["cs_pf"] * 1e-12) - design["top_switch"]["f1_ohm_max"]
+        target_ref = gate["ref_ohm_max"]
+
+        # gates: on-resistance first, then the input gate widened for the SFDR target
+        widths_ref, worst_ref = sized_or_best(lambda: size_gate(tables, design, corners, ratio, target_ref, ends),
+                                              pass_misses)
+        widths_in, worst_in = sized_or_best(lambda: size_gate(tables, design, corners, ratio, target_in, voltages),
+                                            pass_misses)
+        ron_in = dict(widths_in)
+        widths_in, sfdr_target = sized_or_best(
+            lambda: sampling_branch.widen_for_sfdr(tables, design, corners, ratio, ron_in, switch, timing),
+            pass_misses)
+        for widths in (widths_in, widths_ref):
+            widths.pop("ron_max_ohm", None)
+            widths.pop("sfdr_db", None)
+        if (widths_in, widths_ref) == previous:
+            break
+        previous = (dict(widths_in), dict(widths_ref))
+
+        # the generator for the loads of these gates
+        side, units = sampling_branch.mim_unit(design)
+        loads = {"tgate_in": tgate_cell(widths_in, design), "tgate_ref": tgate_cell(widths_ref, design),
+                 "sampling_branch": sampling_branch.branch_cell(switches, side, units)}
+        generator = clock_generator.size_generator(tables, design, corners, loads)
+        timing = clock_generator.clock_timing(generator, design)
+    else:
+        raise FinsizerError(f"the gates and the clock generator did not settle in {PASSES} passes")
+    misses += pass_misses
 
     result = {
         "design": design.get("name", "first_integrator"),
@@ -155,13 +190,32 @@ def size_design(design, tables, corners):
     entry["predicted"] = {corner.name: sampling_branch.predict(tables, design, corner, widths_in, switch, timing)
                           for corner in corners}
     result["cells"]["sampling_branch"] = entry
+    result["cells"]["clock_generator"] = clock_generator.generator_cell(generator)
 
     # OTA, with the sized switches of the integrating phase
     from finsizer.sizing import fc_ota
     limits = design.get("limits", "signoff/first_integrator.limits.toml")
     result["cells"]["fc_ota"], result["ota_candidates"] = fc_ota.size_block(
         design, tables, corners, result["cells"], limits)
-    result["cmfb"] = {"sense_pf": design["cmfb"]["sense_pf"], "refresh_pf": design["cmfb"]["refresh_pf"]}
+
+    # common-mode feedback, against the OTA's vcmfb devices
+    from finsizer.sizing import sc_cmfb
+    cmfb = sc_cmfb.size_cmfb(design, tables, corners, result["cells"]["fc_ota"])
+    if cmfb["ranked_first"] != [cmfb["sense_units"], cmfb["refresh_units"]]:
+        misses.append(f"sc_cmfb: the split {cmfb['ranked_first']} of Cc and Cr units ranks first, "
+                      f"[cmfb] drawn_units draws {[cmfb['sense_units'], cmfb['refresh_units']]}")
+    worst = max((max(entry["error_from_vss_mv"], entry["error_from_vdd_mv"]), name)
+                for name, entry in cmfb["predicted"].items())
+    if worst[0] > design["cmfb"]["error_mv"]:
+        misses.append(f"sc_cmfb: the predicted common-mode error after {cmfb['clocks']} clocks is {worst[0]:.2f} mV at "
+                      f"{worst[1]}, over [cmfb] error_mv = {design['cmfb']['error_mv']:g} mV")
+    result["cells"]["sc_cmfb"] = cmfb
+
+    # the generator again with the CMFB switches on its phases
+    generator = clock_generator.size_generator(tables, design, corners, result["cells"])
+    result["cells"]["clock_generator"] = clock_generator.generator_cell(generator)
+    result["clock"] = clock_generator.clock_timing(generator, design)
+    result["cmfb"] = {"sense_pf": cmfb["sense_pf"], "refresh_pf": cmfb["refresh_pf"]}
     return result
 
 

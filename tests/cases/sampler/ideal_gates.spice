@@ -1,0 +1,1 @@
+* tgate cells: part of ideal_branch.spice

@@ -10,10 +10,11 @@ layouts and the sign-off run always follow the tool.
 The first block is the first integrator of a feed-forward second-order
 modulator (1.5 V, 64 MHz, Cs = 2 pF, Ci = 4 pF). Its bulk-switched
 transmission gates tgate_in (F1d) and tgate_ref (F2d1 and F2d2), the
-sampling branch that holds them (doc/sampling_branch.rst) and the
-recycling folded-cascode OTA fc_ota (doc/fc_ota.rst) are built; the CMFB,
-the clock generator and the whole integrator follow, as signoff/pending
-lists.
+sampling branch that holds them (doc/sampling_branch.rst), the
+recycling folded-cascode OTA fc_ota (doc/fc_ota.rst), its
+switched-capacitor CMFB sc_cmfb (doc/sc_cmfb.rst) and the non-overlapping
+clock generator clock_generator (doc/clock_generator.rst) are built; the
+whole integrator follows, as signoff/pending lists.
 
 ## Set-up
 
@@ -31,7 +32,7 @@ under `$PDK_ROOT` and Python 3.11, two commands build and test everything:
 | `finsizer size designs/first_integrator.toml` | build/sizing/first_integrator.json; a target out of reach keeps the nearest size, is listed under "misses" and printed, and `--strict` makes it fail |
 | `finsizer netlist` | build/spice/CELL.spice from xschem/CELL.sch with the sizes filled in |
 | `finsizer layout` | build/gds/CELL.gds |
-| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr and the real-reference bench at every corner, on the schematic; build/compare/ota.md, the OTA's predictions against its benches |
+| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr and the real-reference bench at every corner, on the schematic; build/compare/ota.md, the OTA's predictions against its benches; build/compare/clocking.md, T_settle of the clock generator against equation 14 and the start-up of sc_cmfb at every corner |
 
 ## Device tables
 
@@ -120,11 +121,41 @@ array with dummies and checks the placement (finsizer/layout/placement.py).
 
 The benches ota_dc, ota_ac, ota_slew and ota_noise are plain decks with an
 ideal common-mode loop. ota_settle is a command bench
-(benches/ota_settle.py): it runs the OTA with the sampling branch, Ci and a
-switched-capacitor CMFB of ideal switches over seven step sizes, both
+(benches/ota_settle.py): it runs the OTA with the sampling branch, Ci and
+the schematic of sc_cmfb over seven step sizes, both
 polarities and three starting outputs, runs the gain curve, and feeds both
 to `python -m finsizer.modulator`, whose loop_sfdr_db the row loop_sfdr
 judges.
+
+## Clock generator and CMFB
+
+`finsizer size` sizes clock_generator, drawn from the project's own
+inverters and NAND gates (finsizer/sizing/clock_generator.py), for the gate
+loads of the sized switches. It predicts the delays, edges, t_nol, the gaps
+between the phases and T_settle by equation 14 at every corner by walking
+each clk edge through the gates with drive currents and capacitances from
+the tables, and chooses the lengths of the delay chains, of the
+cross-coupled NAND gates and of the flip-flop's enable. These predictions are
+the clock section of the sizing result, which the tracking target of the
+input gate and the benches read. sc_cmfb takes Cc and Cr in MIM units of
+25 fF within the 0.1 pF of CMFB load on each output
+(finsizer/sizing/sc_cmfb.py).
+
+The command bench clock_gen (benches/clock_gen.py with
+benches/clock_gen.sp) runs the generator with its switches as loads and a d
+that changes 0.3 ns before and after the capturing edges, and prints the
+gaps, T_settle, the order of the delayed phases, the phase of clk against F1
+and F2, the capture of d (1 for right, 0 for wrong) and the supply current,
+all computed from the waveforms by finsizer/waveforms.py. The rows
+clock_gap, clock_settle, clock_order, clock_phase and clock_capture hold them
+on the extracted generator at every corner. sampler_sfdr and sampler_ref
+take their clock phases from a run of the generator's schematic at their
+corner. The command bench cmfb_startup (benches/cmfb_startup.py) starts the
+integrator with sc_cmfb from both rails and prints the output common-mode
+error after 32 clocks. `finsizer compare --extracted` holds T_settle against
+equation 14 within 10 % at every corner and the start-up error to 5 mV
+(build/compare/clocking.md); the second is not met and stands in
+signoff/pending.
 
 ## Sign-off
 
@@ -152,6 +183,7 @@ These test cases fail and stay in the suite as expected failures.
 | tests/test_compare.py::test_ota_figure_within_the_band[slew_vus] | ota_slew on the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %, band 20 %); the pair is only partly steered in the bench (doc/fc_ota.rst, section 7) |
 | tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic refuses its run at tt, because 10 of the 42 points still move by more than 1e-5 of their step over the last 10 ns of F2, so no figure is held against the 0.167 predicted (doc/fc_ota.rst, section 6.2) |
 | tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic refuses its run at tt for the same reason, so no loop SFDR is held against the 51.6 dB predicted |
+| tests/test_compare.py::test_cmfb_start_up_within_the_limit_at_every_corner | the output common mode with sc_cmfb stays 21.6 mV (ff_cold) to 121.2 mV (ss_cold) off vcm after 32 clocks on the schematic and 26.8 mV to 139.6 mV on the extracted cell, against 5 mV; the replica's offset and a shift between F1 and F2 remain after three attempts (doc/sc_cmfb.rst, section 6) |
 
 ## Layout of the repository
 
