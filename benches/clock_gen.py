@@ -11,7 +11,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
-from sampler_sfdr import BenchError, included, load_sizing, number, printed, run_folder, simulate  # noqa: E402
+from runner import BenchError, included, load_sizing, number, printed, run_folder, simulate, supply  # noqa: E402
 
 from finsizer import waveforms  # noqa: E402
 from finsizer.errors import FinsizerError  # noqa: E402
@@ -272,18 +272,6 @@ def simulated_timing(folder, header, corner, loads=LOADS, sizing=SIZING, generat
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
-
-def supply(header):
-    """The bench's supply from the header that signoff writes (.param vdd = ...)."""
-    for line in Path(header).read_text().splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 4 and words[0].lower() == ".param" and words[1].lower() == "vdd" and words[2] == "=":
-            try:
-                return float(words[3])
-            except ValueError:
-                break
-    raise BenchError(f"{header}: no '.param vdd = number'")
-
 
 def run(folder, header, netlist, corner, loads=LOADS, sizing=SIZING, bits=BITS):
     settings = read_sizing(sizing, corner)

@@ -11,8 +11,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
-from clock_gen import supply  # noqa: E402
-from sampler_sfdr import BenchError, included, load_sizing, number, run_folder, simulate  # noqa: E402
+from runner import BenchError, included, load_sizing, number, run_folder, simulate, supply  # noqa: E402
 
 from finsizer import waveforms  # noqa: E402
 from finsizer.errors import FinsizerError  # noqa: E402

@@ -14,7 +14,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT    = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 
-from sampler_sfdr import BenchError, expect, included, load_sizing, number, printed, run_folder, simulate  # noqa: E402
+from runner import BenchError, expect, included, load_sizing, number, printed, run_folder, simulate  # noqa: E402
 
 SIZING          = Path("build/sizing/first_integrator.json")
 BRANCH          = (Path("build/spice/sampling_branch.spice"), Path("build/spice/tgate_in.spice"),

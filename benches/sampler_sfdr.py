@@ -3,12 +3,9 @@
 # sampler_sfdr.py   Runner of the sampling-branch benches at one corner
 # ---------------------------------------------------------------------------
 
-import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +14,9 @@ import numpy
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
+import clock_gen  # noqa: E402
 import sampler_fft  # noqa: E402
+from runner import BenchError, expect, load_sizing, number, printed, run_folder, simulate, whole  # noqa: E402
 
 SIZING          = Path("build/sizing/first_integrator.json")
 DECKS           = {"sfdr": BENCHES / "sampler_sfdr.sp", "ref": BENCHES / "sampler_ref.sp"}
@@ -27,18 +26,6 @@ BITS            = (1, 0)
 CS_AGREEMENT    = 1e-9
 CHARGES         = "charges.txt"
 
-SPICEINIT = """\
-set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-"""
-
-FAILURE  = re.compile(r"(?im)^\s*(error|fatal)\b|^\S*error:|timestep too small|simulation\(s\) aborted|"
-                      r"no simulations run|no such vector|undefined parameter|is not a valid|unable to open|"
-                      r"cannot open|too (few|many) parameters|warning: (upper|lower) limit")
-VALUE    = re.compile(r"^(\w+) = (\S+)\s*$")
 WELL     = re.compile(r"^well (\w+) (pw|nw) (a|b) (\S+)\s*$")
 JUNCTION = re.compile(r"^junction (\w+) (\w+) (drain|source) (\S+)\s*$")
 
@@ -52,33 +39,9 @@ WELLS         = len(GATES) * 4
 JUNCTIONS     = (len(GATES) * len(GATE_DEVICES) + len(SWITCHES)) * 2
 
 
-class BenchError(Exception):
-    """A run that cannot give its figures."""
-
-
 # ---------------------------------------------------------------------------
 # Sizing result
 # ---------------------------------------------------------------------------
-
-def number(table, key, where, path):
-    value = table.get(key) if isinstance(table, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{path}: {where}.{key} = {value!r} is not a positive number")
-    return float(value)
-
-
-def load_sizing(path):
-    """The sizing result as a dict; a missing or unreadable file fails."""
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no sizing result (run finsizer size first)") from None
-    except (OSError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path}: not a readable JSON sizing result ({error})") from None
-    if not isinstance(data, dict):
-        raise BenchError(f"{path}: not a sizing result")
-    return data
-
 
 def read_sizing(path, corner, tone=True):
     """Deck parameters in SI units: the clock period, Cs units and, for sfdr, the tone. The phases come
@@ -203,88 +166,6 @@ def compose(body, header, netlist, parameters, clocks=()):
     included = [f'.include "{header}"', f'.include "{netlist}"']
     values = [f".param {name} = {value!r}" for name, value in parameters.items()]
     return "\n".join([lines[0], *included, *values, *clocks, *lines[1:]]) + "\n"
-
-
-def simulate(folder, name, deck):
-    """Run one deck in the folder with one thread and return its standard output."""
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise BenchError("ngspice is not on PATH")
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text(SPICEINIT)
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([binary, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, errors="replace")
-    log, errors = folder / f"{name}.log", folder / f"{name}.err"
-    log.write_text(done.stdout)
-    errors.write_text(done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{folder / name}.sp: ngspice exited with {done.returncode}; see {log} and {errors}")
-    for text, path in ((done.stdout, log), (done.stderr, errors)):
-        found = FAILURE.search(text)
-        if found:
-            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-            raise BenchError(f"{path}: ngspice reported '{line}'")
-    return done.stdout
-
-
-def included(paths):
-    """.include lines of the netlists, each of which must exist."""
-    lines = []
-    for path in paths:
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: no such netlist")
-        lines.append(f'.include "{Path(path).resolve()}"')
-    return lines
-
-
-def run_folder(names):
-    """The run folder of signoff, after the environment that it sets for each corner and sample."""
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff sets them for each corner and sample")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR = {folder} is not a folder")
-    return folder
-
-
-def printed(text, path, names):
-    """[(line number, name, value)] of the lines 'name = value' of the given names, in order."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        match = VALUE.match(line)
-        if match and match[1] in names:
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise BenchError(f"{path}: line {number}: {match[1]} = {match[2]!r} is not a number") from None
-            found.append((number, match[1], value))
-        elif line.split(" ", 1)[0] in names:
-            raise BenchError(f"{path}: line {number}: {line.strip()!r} is not 'name = value'")
-    return found
-
-
-def expect(found, path, names):
-    """The values of found, which must hold exactly the names given, in that order."""
-    for index, name in enumerate(names):
-        if index >= len(found):
-            last = found[-1][0] if found else 0
-            raise BenchError(f"{path}: the output ends after line {last}; {name} was still to come")
-        number, seen, _ = found[index]
-        if seen != name:
-            raise BenchError(f"{path}: line {number}: {seen} where {name} was to come")
-    if len(found) > len(names):
-        raise BenchError(f"{path}: line {found[len(names)][0]}: {found[len(names)][1]} after the last value")
-    return [value for _, _, value in found]
-
-
-def whole(value, path, name, expected):
-    if value != expected:
-        raise BenchError(f"{path}: {name} = {value:g}, not {expected}")
 
 
 # ---------------------------------------------------------------------------
@@ -447,7 +328,6 @@ def main(arguments):
         parameters = read_sizing(SIZING, os.environ["SIGNOFF_CORNER"], tone=mode == "sfdr")
 
         # the phases of the clock generator's schematic at this corner and sample
-        import clock_gen
         timing, period = clock_gen.simulated_timing(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"])
         parameters = with_clocks(parameters, timing, period)
         clocks = clock_gen.clock_sources(timing, period, "held" if mode == "sfdr" else "alternating")

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import clock_gen as bench  # noqa: E402
-from sampler_sfdr import BenchError, simulate  # noqa: E402
+from runner import BenchError, simulate  # noqa: E402
 
 from finsizer import waveforms  # noqa: E402
 from finsizer.errors import FinsizerError  # noqa: E402

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import cmfb_startup as bench  # noqa: E402
-from sampler_sfdr import BenchError  # noqa: E402
+from runner import BenchError  # noqa: E402
 
 from finsizer.errors import FinsizerError  # noqa: E402
 

@@ -18,7 +18,7 @@ from finsizer.sizing_file import read_sizing
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 
-import ota_settle as runner  # noqa: E402
+import runner  # noqa: E402
 
 CASES = Path("tests/cases/compare")
 LISTED_MISSES = Path("tests/cases/compare/listed_misses.txt")

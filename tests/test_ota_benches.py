@@ -13,8 +13,9 @@ import pytest
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 
-import ota_settle as runner  # noqa: E402
-from sampler_sfdr import BenchError  # noqa: E402
+import ota_settle as bench  # noqa: E402
+import runner  # noqa: E402
+from runner import BenchError  # noqa: E402
 
 CASES    = Path(__file__).resolve().parent / "cases/ota"
 STAND_IN = CASES / "linear_ota.spice"
@@ -139,7 +140,7 @@ def test_input_noise_of_a_resistor(folder):
 # ---------------------------------------------------------------------------
 
 def test_timing_of_the_sizing_result():
-    parameters = runner.read_sizing(SIZING)
+    parameters = bench.read_sizing(SIZING)
     assert parameters == pytest.approx({"delay": 0.3e-9, "edge": 0.15e-9, "tnol": 0.55e-9})
 
 
@@ -151,12 +152,12 @@ def test_bad_sizing_values_fail(tmp_path, old, new, message):
     path = tmp_path / "sizing.json"
     path.write_text(SIZING.read_text().replace(old, new, 1))
     with pytest.raises(BenchError, match=message):
-        runner.read_sizing(path)
+        bench.read_sizing(path)
 
 
 def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(BenchError, match=r"first_integrator.json: no sizing result \(run finsizer size first\)"):
-        runner.read_sizing(tmp_path / "first_integrator.json")
+        bench.read_sizing(tmp_path / "first_integrator.json")
 
 
 # ---------------------------------------------------------------------------
@@ -172,17 +173,17 @@ def record(step, fraction=0.99, start=0.0, drift=0.0, cm_peak=0.001):
 def settle_log(change=None):
     """The output of the settle run, each point's record from change(point) or a plain one."""
     lines = ["Circuit: ota_settle", ""]
-    for index, (start, bit, step) in enumerate(runner.points()):
+    for index, (start, bit, step) in enumerate(bench.points()):
         values = (change or (lambda point: {}))((start, bit, step))
-        values = record(runner.output_step(bit, step), start=start) | values
-        lines += [f"point = {index:.10e}"] + [f"{name} = {values[name]:.10e}" for name in runner.RECORD[1:]]
+        values = record(bench.output_step(bit, step), start=start) | values
+        lines += [f"point = {index:.10e}"] + [f"{name} = {values[name]:.10e}" for name in bench.RECORD[1:]]
     return "\n".join(lines) + "\n"
 
 
 def test_read_settle_names_every_point():
-    records = runner.read_settle(settle_log(), Path("ota_settle.log"))
+    records = bench.read_settle(settle_log(), Path("ota_settle.log"))
     assert len(records) == 42
-    settled = runner.fractions(records, Path("ota_settle.log"))
+    settled = bench.fractions(records, Path("ota_settle.log"))
     assert settled[-0.85, -0.75] == pytest.approx(0.99) and settled[0.85, 0.1] == pytest.approx(0.99)
 
 
@@ -198,37 +199,37 @@ def test_garbled_settle_output_fails(old, new, message):
     text = settle_log()
     assert old in text
     with pytest.raises(BenchError, match=rf"ota_settle.log: {message}"):
-        runner.read_settle(text.replace(old, new, 1), Path("ota_settle.log"))
+        bench.read_settle(text.replace(old, new, 1), Path("ota_settle.log"))
 
 
 def test_truncated_settle_output_fails():
     text = "\n".join(settle_log().splitlines()[:-3])
     with pytest.raises(BenchError, match="the output ends after line 251; v_check was still to come"):
-        runner.read_settle(text, Path("ota_settle.log"))
+        bench.read_settle(text, Path("ota_settle.log"))
 
 
-@pytest.mark.parametrize("drift, fails", [(0.99 * runner.FINAL_TOLERANCE, False), (1.01 * runner.FINAL_TOLERANCE, True)])
+@pytest.mark.parametrize("drift, fails", [(0.99 * bench.FINAL_TOLERANCE, False), (1.01 * bench.FINAL_TOLERANCE, True)])
 def test_final_value_must_hold(drift, fails):
     # 0.5 V step from -0.85 V with d = 0: still moving by 1.01 times the tolerance of it is too much
     def change(point):
         return {"v_check": point[0] + 0.5 - drift * 0.5} if point == (-0.85, 0, 0.5) else {}
 
-    records = runner.read_settle(settle_log(change), Path("ota_settle.log"))
+    records = bench.read_settle(settle_log(change), Path("ota_settle.log"))
     if fails:
         moved = f"{0.5 * drift:+.3e}".replace("+", r"\+")
         with pytest.raises(BenchError, match=rf"start -0.85 V, step \+0.50 V: the output still moved by {moved} V"):
-            runner.fractions(records, Path("ota_settle.log"))
+            bench.fractions(records, Path("ota_settle.log"))
     else:
-        runner.fractions(records, Path("ota_settle.log"))
+        bench.fractions(records, Path("ota_settle.log"))
 
 
 def test_output_that_did_not_step_fails():
     def change(point):
         return record(0.01, start=point[0]) if point == (0.0, 1, 0.3) else {}
 
-    records = runner.read_settle(settle_log(change), Path("ota_settle.log"))
+    records = bench.read_settle(settle_log(change), Path("ota_settle.log"))
     with pytest.raises(BenchError, match=r"start \+0.00 V, step -0.30 V: the output moved by \+0.010000 V, not near"):
-        runner.fractions(records, Path("ota_settle.log"))
+        bench.fractions(records, Path("ota_settle.log"))
 
 
 @pytest.mark.parametrize("worse", [(-0.85, 1, 0.75), (0.85, 0, 0.75)])
@@ -236,33 +237,33 @@ def test_largest_unsettled_and_excursion_in_either_order(worse):
     # one 0.75 V step leaves 0.3 % and 12 mV, the other largest steps 0.1 % and 5 mV
     def change(point):
         fraction, cm_peak = (0.997, 0.012) if point == worse else (0.999, 0.005)
-        return record(runner.output_step(point[1], point[2]), fraction=fraction, start=point[0], cm_peak=cm_peak)
+        return record(bench.output_step(point[1], point[2]), fraction=fraction, start=point[0], cm_peak=cm_peak)
 
-    records = runner.read_settle(settle_log(change), Path("ota_settle.log"))
-    lines = runner.figures(runner.fractions(records, Path("ota_settle.log")), records, {0.0: 60.0})
+    records = bench.read_settle(settle_log(change), Path("ota_settle.log"))
+    lines = bench.figures(bench.fractions(records, Path("ota_settle.log")), records, {0.0: 60.0})
     figures = dict(line.split(" = ") for line in lines)
     assert float(figures["unsettled_largest"]) == pytest.approx(0.003, rel=1e-6)
     assert float(figures["cm_excursion_mv"]) == pytest.approx(12.0)
-    name = f"settled_{runner.volts(worse[0])}_{runner.volts(runner.output_step(worse[1], 0.75))}"
+    name = f"settled_{bench.volts(worse[0])}_{bench.volts(bench.output_step(worse[1], 0.75))}"
     assert float(figures[name]) == pytest.approx(0.997)
 
 
 def test_missing_gain_point_fails():
-    text = "\n".join(f"{runner.gain_name(value)} = 60" for value in runner.GAIN_POINTS if value != 0.8)
+    text = "\n".join(f"{bench.gain_name(value)} = 60" for value in bench.GAIN_POINTS if value != 0.8)
     with pytest.raises(BenchError, match="ota_dc.log: no line 'gain_db_p0p8 = number'"):
-        runner.read_gain(text, Path("ota_dc.log"))
+        bench.read_gain(text, Path("ota_dc.log"))
 
 
 def test_curves_in_the_formats_of_the_modulator(tmp_path):
-    settled = {(start, runner.output_step(bit, step)): 0.99 for start, bit, step in runner.points()}
-    gain = {value: 60.0 - abs(value) for value in runner.GAIN_POINTS}
-    fractions_path, gain_path = runner.write_curves(tmp_path, settled, gain)
+    settled = {(start, bench.output_step(bit, step)): 0.99 for start, bit, step in bench.points()}
+    gain = {value: 60.0 - abs(value) for value in bench.GAIN_POINTS}
+    fractions_path, gain_path = bench.write_curves(tmp_path, settled, gain)
 
     rows = [line.split() for line in fractions_path.read_text().splitlines() if not line.startswith("#")]
     assert len(rows) == 42 and all(len(row) == 3 for row in rows)
     assert rows[0] == ["-0.85", "-0.75", "0.99000000"] and rows[-1] == ["+0.85", "+0.75", "0.99000000"]
     rows = [line.split() for line in gain_path.read_text().splitlines() if not line.startswith("#")]
-    assert [float(row[0]) for row in rows] == sorted(runner.GAIN_POINTS)
+    assert [float(row[0]) for row in rows] == sorted(bench.GAIN_POINTS)
     assert rows[0] == ["-1.0", "59.0000"]
 
 
@@ -273,7 +274,7 @@ def test_curves_in_the_formats_of_the_modulator(tmp_path):
 def fake_modulator(folder, monkeypatch, text, code=0):
     script = folder / "modulator.py"
     script.write_text(f"import sys\nsys.stdout.write({text!r})\nsys.exit({code})\n")
-    monkeypatch.setattr(runner, "MODULATOR", [sys.executable, str(script)])
+    monkeypatch.setattr(bench, "MODULATOR", [sys.executable, str(script)])
 
 
 @pytest.mark.parametrize("text, code, message", [
@@ -284,7 +285,7 @@ def fake_modulator(folder, monkeypatch, text, code=0):
 def test_failed_modulator_fails(tmp_path, monkeypatch, text, code, message):
     fake_modulator(tmp_path, monkeypatch, text, code)
     with pytest.raises(BenchError, match=message):
-        runner.loop(tmp_path / "fractions.txt", tmp_path / "gain.txt")
+        bench.loop(tmp_path / "fractions.txt", tmp_path / "gain.txt")
 
 
 def environment(folder, monkeypatch, netlist):
@@ -306,20 +307,20 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
     binary.chmod(0o755)
     monkeypatch.setenv("PATH", f"{binary.parent}:{os.environ['PATH']}")
     environment(tmp_path, monkeypatch, STAND_IN)
-    assert runner.main(["--branch", str(BRANCH)]) == 1
+    assert bench.main(["--branch", str(BRANCH)]) == 1
     assert "ota_settle.err: ngspice reported 'doAnalyses: TRAN:  Timestep too small" in capsys.readouterr().err
 
 
 def test_missing_branch_netlist_fails(tmp_path, monkeypatch, capsys):
     environment(tmp_path, monkeypatch, STAND_IN)
-    assert runner.main([]) == 1
+    assert bench.main([]) == 1
     assert "build/spice/sampling_branch.spice: no such netlist" in capsys.readouterr().err
 
 
 def test_main_without_signoff_fails(monkeypatch, capsys):
-    for name in runner.ENVIRONMENT:
+    for name in bench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
-    assert runner.main([]) == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR not set" in capsys.readouterr().err
 
 
@@ -351,7 +352,7 @@ def test_settling_of_a_linear_stand_in(tmp_path, monkeypatch, capsys):
     environment(tmp_path, monkeypatch, netlist)
     fake_modulator(tmp_path, monkeypatch, "loop_sfdr_db = 80.1\nloop_sndr_db = 85.2\nloop_peak_v = 0.9\n")
 
-    assert runner.main(["--branch", str(BRANCH), "--branch", str(CMFB)]) == 0, capsys.readouterr().err
+    assert bench.main(["--branch", str(BRANCH), "--branch", str(CMFB)]) == 0, capsys.readouterr().err
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
     expected = 1 - settled_by_hand(1.76e-3, 1000, 6.3e-9 + 0.15e-9)
     for name in ("settled_0p00_m0p75", "settled_0p00_p0p10"):

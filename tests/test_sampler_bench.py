@@ -11,8 +11,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import sampler_sfdr as runner  # noqa: E402
-from sampler_sfdr import BenchError  # noqa: E402
+import sampler_sfdr as bench  # noqa: E402
+import runner  # noqa: E402
+from runner import BenchError  # noqa: E402
 
 CASES  = Path(__file__).resolve().parent / "cases/sampler"
 SIZING = CASES / "sizing.json"
@@ -30,14 +31,14 @@ def printed(name, value):
 def sfdr_log(periods=4, capacitances=(2.0, 2.0)):
     """The output of the two runs as the deck prints it, with charges that fall by 0.1 pC a period."""
     lines = ["Circuit: sampler_sfdr", ""]
-    for bit, capacitance in zip(runner.BITS, capacitances):
+    for bit, capacitance in zip(bench.BITS, capacitances):
         lines += ["No. of Data Rows : 1000", printed("bit", bit), printed("cs_pf", capacitance)]
         for k in range(periods):
             lines += [printed("k", k), printed("charge_p", 1.0 - 0.1 * k), printed("charge_n", -1.0 + 0.1 * k)]
     return "\n".join(lines) + "\n"
 
 
-def ref_log(records, capacitance=2.0, lead_in=1, wells=runner.WELLS, junctions=runner.JUNCTIONS):
+def ref_log(records, capacitance=2.0, lead_in=1, wells=bench.WELLS, junctions=bench.JUNCTIONS):
     """The output of the real-reference run; records are (bit, vin_p, vin_n, charge_p, charge_n)."""
     lines = [printed("cs_pf", capacitance), printed("periods", len(records)), printed("lead_in", lead_in)]
     for k, record in enumerate(records):
@@ -54,16 +55,16 @@ def schematic_netlist(drop=None):
     lines = []
     for cell in ("tgate_in", "tgate_ref"):
         lines.append(f".subckt {cell} a b en enb vdd vss")
-        for device, kind in runner.GATE_DEVICES.items():
+        for device, kind in bench.GATE_DEVICES.items():
             if device != drop:
                 lines.append(f"{device.upper()} a en b {'pw' if kind == 'nfet' else 'nw'} sky130_fd_pr__{kind}_01v8_lvt L=0.35 W=1 nf=1 "
                              "ad='int((nf+1)/2) * W/nf * 0.29'")
         lines.append(".ends")
     lines.append(".subckt sampling_branch inp inn refp refn vcmi sump sumn f1 f1b f1d f1db f2 f2b f2d1 f2d1b "
                  "f2d2 f2d2b vdd vss")
-    lines += [f"{gate.upper()} a b en enb vdd vss {cell}" for gate, cell in runner.GATES.items()]
+    lines += [f"{gate.upper()} a b en enb vdd vss {cell}" for gate, cell in bench.GATES.items()]
     lines += [f"{switch.upper()} d g s b sky130_fd_pr__{kind}_01v8_lvt L=0.35\n+ W=90 nf=18"
-              for switch, kind in runner.SWITCHES.items()]
+              for switch, kind in bench.SWITCHES.items()]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -74,38 +75,38 @@ def schematic_netlist(drop=None):
 
 def test_timing_of_a_corner():
     # 3 + 64 periods of 15.625 ns; 1 MHz; the step follows the shortest simulated edge
-    parameters = runner.read_sizing(SIZING, "tt")
+    parameters = bench.read_sizing(SIZING, "tt")
     assert parameters["period"] == pytest.approx(15.625e-9)
     assert parameters["fin"] == pytest.approx(1e6)
     timing = {"f1": (0.0, 0.15e-9, 7e-9, 0.2e-9), "f2": (0.5e-9, 0.12e-9, 6e-9, 0.3e-9)}
-    clocked = runner.with_clocks(parameters, timing, 15.625e-9)
+    clocked = bench.with_clocks(parameters, timing, 15.625e-9)
     assert clocked["edge"] == pytest.approx(0.12e-9)
     assert clocked["tmax"] == pytest.approx(0.12e-9)
 
 
 def test_clock_of_another_period_fails():
-    parameters = runner.read_sizing(SIZING, "tt")
+    parameters = bench.read_sizing(SIZING, "tt")
     with pytest.raises(BenchError, match="the clock generator ran at 1.6e-08 s, the sizing result gives 1.5625e-08 s"):
-        runner.with_clocks(parameters, {"f1": (0.0, 1e-10, 7e-9, 1e-10)}, 16e-9)
+        bench.with_clocks(parameters, {"f1": (0.0, 1e-10, 7e-9, 1e-10)}, 16e-9)
     assert parameters["periods"] == 67
     assert parameters["w_cs"] == 22.21
 
 
 def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(BenchError, match=r"first_integrator.json: no sizing result \(run finsizer size first\)"):
-        runner.read_sizing(tmp_path / "build/sizing/first_integrator.json", "tt")
+        bench.read_sizing(tmp_path / "build/sizing/first_integrator.json", "tt")
 
 
 def test_missing_corner_fails():
     with pytest.raises(BenchError, match=r"sizing.json: clock.corners has no corner 'ff_cold' \(it has tt, ss_cold\)"):
-        runner.read_sizing(SIZING, "ff_cold")
+        bench.read_sizing(SIZING, "ff_cold")
 
 
 def test_garbled_sizing_file_fails(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text(SIZING.read_text()[:300])
     with pytest.raises(BenchError, match="sizing.json: not a readable JSON sizing result"):
-        runner.read_sizing(path, "tt")
+        bench.read_sizing(path, "tt")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -117,21 +118,21 @@ def test_bad_sizing_values_fail(tmp_path, old, new, message):
     path = tmp_path / "sizing.json"
     path.write_text(SIZING.read_text().replace(old, new, 1))
     with pytest.raises(BenchError, match=message):
-        runner.read_sizing(path, "tt")
+        bench.read_sizing(path, "tt")
 
 
 def test_main_without_signoff_fails(monkeypatch, capsys):
-    for name in runner.ENVIRONMENT:
+    for name in bench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
-    assert runner.main([]) == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR not set" in capsys.readouterr().err
 
 
 def test_main_without_sizing_fails(monkeypatch, capsys, tmp_path):
-    for name in runner.ENVIRONMENT:
+    for name in bench.ENVIRONMENT:
         monkeypatch.setenv(name, str(tmp_path))
     monkeypatch.chdir(tmp_path)
-    assert runner.main(["ref"]) == 1
+    assert bench.main(["ref"]) == 1
     assert "build/sizing/first_integrator.json: no sizing result" in capsys.readouterr().err
 
 
@@ -140,7 +141,7 @@ def test_main_without_sizing_fails(monkeypatch, capsys, tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_read_sfdr():
-    capacitance, periods = runner.read_sfdr(sfdr_log(), Path("sampler_sfdr.log"), 4)
+    capacitance, periods = bench.read_sfdr(sfdr_log(), Path("sampler_sfdr.log"), 4)
     assert capacitance == 2.0
     assert periods[0][3] == pytest.approx((0.7, -0.7))
     assert sorted(periods) == [0, 1] and sorted(periods[1]) == [0, 1, 2, 3]
@@ -154,18 +155,18 @@ def test_read_sfdr():
 ])
 def test_garbled_sfdr_output_fails(old, new, message):
     with pytest.raises(BenchError, match=rf"sampler_sfdr.log: {message}"):
-        runner.read_sfdr(sfdr_log().replace(old, new, 1), Path("sampler_sfdr.log"), 4)
+        bench.read_sfdr(sfdr_log().replace(old, new, 1), Path("sampler_sfdr.log"), 4)
 
 
 def test_truncated_sfdr_output_fails():
     text = "\n".join(sfdr_log().splitlines()[:-2])
     with pytest.raises(BenchError, match="the output ends after line 30; charge_p was still to come"):
-        runner.read_sfdr(text, Path("sampler_sfdr.log"), 4)
+        bench.read_sfdr(text, Path("sampler_sfdr.log"), 4)
 
 
 def test_changed_mismatch_sample_fails():
     with pytest.raises(BenchError, match="Cs = 2.0 pF with d = 1 but 2.0001 pF with d = 0"):
-        runner.read_sfdr(sfdr_log(capacitances=(2.0, 2.0001)), Path("sampler_sfdr.log"), 4)
+        bench.read_sfdr(sfdr_log(capacitances=(2.0, 2.0001)), Path("sampler_sfdr.log"), 4)
 
 
 def fake_ngspice(folder, script):
@@ -212,7 +213,7 @@ def charge_error(lines, name="charge_error_pct"):
 def test_worst_charge_error_in_either_order(charge_p, charge_n, side):
     # d = 1, vin 0.75 V on both sides: Cs (Vref - Vin) = +1 pC on sump and -1 pC on sumn; the worse is 0.2 %
     records = [(1, 0.75, 0.75, 1.0, -1.0), (1, 0.75, 0.75, charge_p, charge_n), (0, 0.5, 1.0, -0.5, 0.5)] + TAIL
-    lines = runner.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=True)
+    lines = bench.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=True)
     assert charge_error(lines) == pytest.approx(0.2, abs=1e-6)
     assert f"worst charge error in period 1, side {side}" in lines
     assert charge_error(lines, "charge_error_diff_pct") == pytest.approx(0.15, abs=1e-6)
@@ -221,7 +222,7 @@ def test_worst_charge_error_in_either_order(charge_p, charge_n, side):
 def test_lead_in_is_left_out_of_the_charge_error():
     # d = 0 sends sump to refn: Cs (0.25 - 0.5) = -0.5 pC, here 0.05 % off after a lead-in 10 % off
     records = [(1, 0.75, 0.75, 1.1, -1.1), (0, 0.5, 1.0, -0.50025, 0.5)] + TAIL
-    lines = runner.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
+    lines = bench.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
     assert charge_error(lines) == pytest.approx(0.05, abs=1e-6)
     assert charge_error(lines, "charge_error_diff_pct") == pytest.approx(0.025, abs=1e-6)
     assert not any(line.startswith("junction_") for line in lines)
@@ -232,7 +233,7 @@ def test_linearity_leaves_out_gain_offset_and_dac_levels():
     records = [settled(int(k % 2 == 0), level, gain=0.98, offset=0.05) for k, level in
                enumerate((0.5, 0.5, 0.625, 0.75, 0.875, 1.0) * 2)]
     records = [record[:3] + (record[3] + 0.005 * record[0], record[4] + 0.005 * (1 - record[0])) for record in records]
-    lines = runner.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
+    lines = bench.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
     assert charge_error(lines, "charge_linearity_pct") == pytest.approx(0.0, abs=1e-6)
     assert charge_error(lines, "charge_gain") == pytest.approx(0.98, abs=1e-6)
     assert charge_error(lines) > 2.0
@@ -245,30 +246,30 @@ def test_linearity_finds_a_charge_lost_at_one_level(period):
     # of Cs x 1 V = 2 pC
     records = [settled(int(k % 2 == 0), level) for k, level in enumerate((0.5, 0.5, 0.625, 0.75, 0.875, 1.0) * 2)]
     records[period] = records[period][:3] + (records[period][3] - 0.003, records[period][4])
-    lines = runner.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
+    lines = bench.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
     assert 0.1 < charge_error(lines, "charge_linearity_pct") < 0.15
 
 
 def test_linearity_needs_levels_and_both_bits():
     records = [settled(1, 0.75)] * 6
     with pytest.raises(BenchError, match="too few input levels and bits"):
-        runner.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
+        bench.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
 
 
 def test_ref_figures_are_named_by_gate_and_junction():
-    lines = runner.read_ref(ref_log([(1, 0.75, 0.75, 1.0, -1.0)] * 2 + TAIL), Path("sampler_ref.log"), junctions=True)
+    lines = bench.read_ref(ref_log([(1, 0.75, 0.75, 1.0, -1.0)] * 2 + TAIL), Path("sampler_ref.log"), junctions=True)
     assert "well_xin_p_pw_a_mv = 3" in lines
     assert "junction_xr1_p_xmn_source_ua = -3e-09" in lines
     assert "idd_peak_ua = 585" in lines
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"junctions": runner.JUNCTIONS - 1}, "87 junction peaks printed, not 88"),
-    ({"wells": runner.WELLS + 1}, "25 well peaks printed, not 24"),
+    ({"junctions": bench.JUNCTIONS - 1}, "87 junction peaks printed, not 88"),
+    ({"wells": bench.WELLS + 1}, "25 well peaks printed, not 24"),
 ])
 def test_missing_peaks_fail(change, message):
     with pytest.raises(BenchError, match=message):
-        runner.read_ref(ref_log([(1, 0.75, 0.75, 1.0, -1.0)] * 2 + TAIL, **change), Path("sampler_ref.log"), junctions=True)
+        bench.read_ref(ref_log([(1, 0.75, 0.75, 1.0, -1.0)] * 2 + TAIL, **change), Path("sampler_ref.log"), junctions=True)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -278,11 +279,11 @@ def test_missing_peaks_fail(change, message):
 def test_garbled_ref_output_fails(old, new, message):
     text = ref_log([(1, 0.75, 0.75, 1.0, -1.0)] * 2 + TAIL).replace(old, new, 1)
     with pytest.raises(BenchError, match=message):
-        runner.read_ref(text, Path("sampler_ref.log"), junctions=True)
+        bench.read_ref(text, Path("sampler_ref.log"), junctions=True)
 
 
 def test_schematic_netlist_has_every_probed_device():
-    assert runner.missing_devices(schematic_netlist()) is None
+    assert bench.missing_devices(schematic_netlist()) is None
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -291,23 +292,23 @@ def test_schematic_netlist_has_every_probed_device():
     ("", "no subcircuit sampling_branch"),
 ])
 def test_netlist_without_the_devices_is_named(text, reason):
-    assert runner.missing_devices(text) == reason
+    assert bench.missing_devices(text) == reason
 
 
 def test_wells_of_a_flat_netlist_are_found_by_their_labels():
     text = ("X0 bp_p f1d inp xin_p_pw sky130_fd_pr__nfet_01v8_lvt w=4.65 l=0.35\n"
             + "".join(f"X{index} a g b {gate}_{well} sky130_fd_pr__nfet_01v8_lvt\n"
-                      for index, (gate, well) in enumerate((gate, well) for gate in runner.GATES for well in ("pw", "nw"))))
-    assert runner.well_nets(".subckt sampling_branch inp inn\n" + text + ".ends\n") == (1, None)
+                      for index, (gate, well) in enumerate((gate, well) for gate in bench.GATES for well in ("pw", "nw"))))
+    assert bench.well_nets(".subckt sampling_branch inp inn\n" + text + ".ends\n") == (1, None)
 
 
 def test_wells_of_the_schematic_are_found_in_the_gates():
-    assert runner.well_nets(schematic_netlist()) == (0, None)
+    assert bench.well_nets(schematic_netlist()) == (0, None)
 
 
 def test_netlist_without_wells_is_named():
     text = schematic_netlist().replace("a en b nw", "a en b vdd")
-    assert runner.well_nets(text)[1] == ("neither the nets xin_p_pw and xin_p_nw nor an instance xin_p of tgate_in "
+    assert bench.well_nets(text)[1] == ("neither the nets xin_p_pw and xin_p_nw nor an instance xin_p of tgate_in "
                                          "with nets pw and nw")
 
 
@@ -333,7 +334,7 @@ def run_stand_in(tmp_path, monkeypatch, capsys, mode, section="tt"):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.chdir(tmp_path)
 
-    code = runner.main([] if mode == "sfdr" else [mode])
+    code = bench.main([] if mode == "sfdr" else [mode])
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
     return code, {name: float(value) for name, value in figures.items()}, output

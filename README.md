@@ -192,7 +192,7 @@ These test cases fail and stay in the suite as expected failures.
 | finsizer/ | the Python package |
 | designs/ | design targets, one TOML file for each block |
 | xschem/ | schematics and symbols |
-| benches/ | ngspice decks, the runner of the command benches and the FFT post script |
+| benches/ | ngspice decks, the runners of the command benches with their shared helpers (runner.py), and the FFT post script |
 | signoff/ | sign-off configuration, the locked limits and pending |
 | tests/ | tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (planted patches) |
 | doc/ | datasheets and the review table, with their plots (generated files, drawn by `finsizer compare --extracted` and `make doc`) |
