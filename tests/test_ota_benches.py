@@ -232,6 +232,25 @@ def test_output_that_did_not_step_fails():
         bench.fractions(records, Path("ota_settle.log"))
 
 
+@pytest.mark.parametrize("ratio, near", [(0.501, True), (0.499, False), (1.499, True), (1.501, False)])
+@pytest.mark.parametrize("point", [(0.0, 1, 0.3), (0.85, 0, 0.75)])
+def test_step_just_inside_and_just_past_each_end_of_the_range(point, ratio, near):
+    # the output moves by 0.501, 0.499, 1.499 or 1.501 of a nominal step down and of one up
+    assert bench.STEP_RANGE == (0.5, 1.5)
+    nominal = bench.output_step(point[1], point[2])
+
+    def change(seen):
+        return record(ratio * nominal, start=point[0]) if seen == point else {}
+
+    records = bench.read_settle(settle_log(change), Path("ota_settle.log"))
+    if near:
+        assert bench.fractions(records, Path("ota_settle.log"))[point[0], nominal] == pytest.approx(0.99)
+    else:
+        message = f"start {point[0]:+.2f} V, step {nominal:+.2f} V: the output moved by {ratio * nominal:+.6f} V"
+        with pytest.raises(BenchError, match=re.escape(message)):
+            bench.fractions(records, Path("ota_settle.log"))
+
+
 @pytest.mark.parametrize("worse", [(-0.85, 1, 0.75), (0.85, 0, 0.75)])
 def test_largest_unsettled_and_excursion_in_either_order(worse):
     # one 0.75 V step leaves 0.3 % and 12 mV, the other largest steps 0.1 % and 5 mV

@@ -2,6 +2,7 @@
 # test_sampler_bench.py   Runner of sampler_sfdr and sampler_ref
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import shutil
 import sys
@@ -92,6 +93,31 @@ def test_clock_of_another_period_fails():
     assert parameters["w_cs"] == 22.21
 
 
+@pytest.mark.parametrize("phase, ramp", [("f1", "rise"), ("f2", "fall"), ("f2", "rise"), ("f1", "fall")])
+def test_step_follows_the_least_edge_of_any_phase(phase, ramp):
+    # rises 0.15 ns and 0.12 ns, falls 0.20 ns and 0.30 ns, one of them made 0.09 ns
+    timing = {"f1": [0.0, 0.15e-9, 7e-9, 0.2e-9], "f2": [0.5e-9, 0.12e-9, 6e-9, 0.3e-9]}
+    timing[phase][1 if ramp == "rise" else 3] = 0.09e-9
+    clocked = bench.with_clocks(bench.read_sizing(SIZING, "tt"), {name: tuple(value) for name, value in timing.items()},
+                                15.625e-9)
+    assert clocked["edge"] == pytest.approx(0.09e-9, rel=1e-12)
+    assert clocked["tmax"] == pytest.approx(0.09e-9 / bench.STEPS_PER_EDGE, rel=1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with_clocks takes min() of the edges unchecked, so a NaN edge "
+                                       "is dropped or passed on by its place, and an empty timing raises ValueError, "
+                                       "not BenchError; clock_gen.simulated_timing gives finite edges of all ten "
+                                       "phases")
+@pytest.mark.parametrize("timing", [
+    {"f1": (0.0, math.nan, 7e-9, 0.2e-9), "f2": (0.5e-9, 0.12e-9, 6e-9, 0.3e-9)},
+    {"f1": (0.0, 0.15e-9, 7e-9, 0.2e-9), "f2": (0.5e-9, math.nan, 6e-9, 0.3e-9)},
+    {},
+], ids=["nan_first", "nan_second", "none"])
+def test_garbled_or_missing_edges_fail(timing):
+    with pytest.raises(BenchError):
+        bench.with_clocks(bench.read_sizing(SIZING, "tt"), timing, 15.625e-9)
+
+
 def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(BenchError, match=r"first_integrator.json: no sizing result \(run finsizer size first\)"):
         bench.read_sizing(tmp_path / "build/sizing/first_integrator.json", "tt")
@@ -169,6 +195,18 @@ def test_changed_mismatch_sample_fails():
         bench.read_sfdr(sfdr_log(capacitances=(2.0, 2.0001)), Path("sampler_sfdr.log"), 4)
 
 
+@pytest.mark.parametrize("offset, agrees", [(+0.9e-9, True), (-0.9e-9, True), (+1.1e-9, False), (-1.1e-9, False)])
+def test_mismatch_sample_just_inside_and_just_past_the_agreement(offset, agrees):
+    # Cs of the d = 0 run off the d = 1 run's 2 pF by 0.9e-9 or 1.1e-9 of it, up and down, against 1e-9
+    text = sfdr_log(capacitances=(2.0, 2.0 * (1 + offset)))
+    assert bench.CS_AGREEMENT == 1e-9
+    if agrees:
+        assert bench.read_sfdr(text, Path("sampler_sfdr.log"), 4)[0] == 2.0
+    else:
+        with pytest.raises(BenchError, match="so the runs are not the same circuit"):
+            bench.read_sfdr(text, Path("sampler_sfdr.log"), 4)
+
+
 def fake_ngspice(folder, script):
     binary = folder / "bin/ngspice"
     binary.parent.mkdir()
@@ -217,6 +255,18 @@ def test_worst_charge_error_in_either_order(charge_p, charge_n, side):
     assert charge_error(lines) == pytest.approx(0.2, abs=1e-6)
     assert f"worst charge error in period 1, side {side}" in lines
     assert charge_error(lines, "charge_error_diff_pct") == pytest.approx(0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.003, 0.001), (0.001, 0.003)])
+def test_largest_differential_error_in_an_early_or_a_late_period(early, late):
+    # the first counted period (ideal difference 2 pC) and the last (1 pC) miss
+    # it by 0.3 % and 0.1 % of it, in either order; the largest is reported
+    first, last = settled(1, 0.75), settled(0, 0.5)
+    first = first[:3] + (first[3] + 2.0 * early, first[4])
+    last = last[:3] + (last[3] + 1.0 * late, last[4])
+    records = [settled(1, 0.75), first] + TAIL + [last]
+    lines = bench.read_ref(ref_log(records), Path("sampler_ref.log"), junctions=False)
+    assert charge_error(lines, "charge_error_diff_pct") == pytest.approx(0.3, abs=1e-6)
 
 
 def test_lead_in_is_left_out_of_the_charge_error():
