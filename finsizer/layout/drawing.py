@@ -476,6 +476,14 @@ def drop(canvas, x0, x1, y, side):
                 high - VIA1_ENCLOSE)
 
 
+def crossing(canvas, lower, upper, x0, x1, span):
+    """Pads and cuts where a vertical wire from x0 to x1 on lower meets a line over span on upper."""
+    area = box(x0, span[0], x1, span[1])
+    for metal in METALS[METALS.index(lower) + 1:METALS.index(upper)]:
+        canvas.fill(metal, area)
+    canvas.vias(lower, upper, area)
+
+
 def covers(canvas, rows, implant):
     """One implant and one lvtn over all rows of a well, closing the gaps between rows."""
     for layer, boxes in ((implant, [row.implant for row in rows]), ("lvtn", [row.lvtn for row in rows])):

@@ -5,8 +5,8 @@
 from dataclasses import dataclass
 
 from finsizer.errors import FinsizerError
-from finsizer.layout.drawing import (FINGER_SPLIT, GATE_BUS, INSET, LAYERS, MARGIN, METALS, NWELL_OVER, SPLIT_GAP,
-                                     STAGGER, TAP, Canvas, Capacitor, Device, bar, box, check_latchup, covers, db,
+from finsizer.layout.drawing import (FINGER_SPLIT, GATE_BUS, INSET, LAYERS, MARGIN, NWELL_OVER, SPLIT_GAP, STAGGER,
+                                     TAP, Canvas, Capacitor, Device, bar, box, check_latchup, covers, crossing, db,
                                      footprint, number, read_cell, snap, snapped, strips_on_met1, whole)
 
 NAME  = "sampling_branch"
@@ -277,14 +277,6 @@ def floorplan(gates, prints, mim):
 # ---------------------------------------------------------------------------
 # Wiring
 # ---------------------------------------------------------------------------
-
-def crossing(canvas, lower, upper, x0, x1, span):
-    """Pads and cuts where a vertical wire from x0 to x1 on lower meets a line over span on upper."""
-    area = box(x0, span[0], x1, span[1])
-    for metal in METALS[METALS.index(lower) + 1:METALS.index(upper)]:
-        canvas.fill(metal, area)
-    canvas.vias(lower, upper, area)
-
 
 def rail(canvas, bands, x0, x1):
     """met1 through the bands [(left, right, low, high)] from left to right, joined in the gaps, from x0 to x1."""

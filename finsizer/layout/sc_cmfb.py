@@ -6,10 +6,10 @@ from dataclasses import dataclass
 
 from finsizer.errors import FinsizerError
 from finsizer.layout.drawing import (FINGER_MIN, MARGIN, NWELL_OVER, STAGGER, TAP, Canvas, Capacitor, Device,
-                                     Unit, band, box, check_latchup, covers, footprint, ladder, number, place_row,
-                                     read_cell, row_width, snap, snapped, trunk_joins, whole, wire_row)
+                                     Unit, band, box, check_latchup, covers, crossing, footprint, ladder, number,
+                                     place_row, read_cell, row_width, snap, snapped, trunk_joins, whole, wire_row)
 from finsizer.layout.fc_ota import FIELD_GAP, REGION_SPACE
-from finsizer.layout.sampling_branch import LINE_SPACE, MIM_GAP, TOP_OVERLAP, crossing
+from finsizer.layout.sampling_branch import LINE_SPACE, MIM_GAP, TOP_OVERLAP
 from finsizer.layout.sampling_branch import unit as mim_unit
 
 NAME  = "sc_cmfb"
