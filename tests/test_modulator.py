@@ -214,6 +214,30 @@ def test_step_beyond_the_largest_fails():
         settling.fraction(0.0, -0.6, 7)
 
 
+# STEP_MARGIN lets a step pass the largest measured step of its sign by
+# 1e-9 V. The two tables differ in which sign has the larger step, so a limit
+# taken from the wrong side fails one of the cases.
+@pytest.mark.parametrize("name, step, expected", [
+    ("fractions_wide_negative.txt", -0.6 - 0.9e-9, 0.94),
+    ("fractions_wide_negative.txt", -0.6 - 1.1e-9, None),
+    ("fractions_wide_negative.txt", +0.4 + 0.9e-9, 0.92),
+    ("fractions_wide_negative.txt", +0.4 + 1.1e-9, None),
+    ("fractions_wide_positive.txt", +0.6 + 0.9e-9, 0.92),
+    ("fractions_wide_positive.txt", +0.6 + 1.1e-9, None),
+    ("fractions_wide_positive.txt", -0.4 - 0.9e-9, 0.94),
+    ("fractions_wide_positive.txt", -0.4 - 1.1e-9, None),
+])
+def test_step_just_inside_and_just_past_the_margin(name, step, expected):
+    settling = Settling(read_fraction_table(CASES / name))
+    if expected is not None:
+        assert settling.fraction(0.0, step, 1) == pytest.approx(expected, abs=1e-12)
+        return
+    largest = f"{round(step, 1):+.6f}"
+    with pytest.raises(FinsizerError, match=re.escape(f"{name}: clock 1 makes a step of {step:+.6f} V, beyond the "
+                                                      f"largest measured step of {largest} V")):
+        settling.fraction(0.0, step, 1)
+
+
 def test_finite_gain_update_by_hand():
     # A = 100, r = 0.5: ((1 + 0.01) 0.2 + 0.3) / (1 + 1.5 x 0.01) = 0.502 / 1.015
     gain = FiniteGain(read_gain_curve(CASES / "gain_flat_40db.txt"), 0.5)
