@@ -4,12 +4,14 @@
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
 from finsizer import tracking
 from finsizer.errors import FinsizerError
+from finsizer.sizing import sampling_branch
 
 VOLTS = tuple(round(0.2 + 0.005 * k, 6) for k in range(221))
 TONE  = tracking.Tone()
@@ -107,6 +109,59 @@ def test_short_nan_or_toneless_sequences_fail(sequence):
         tracking.sfdr_db(sequence)
 
 
+@pytest.mark.parametrize("count, fails", [(63, True), (64, False), (65, True)])
+def test_sequence_just_short_of_and_just_past_64_samples(count, fails):
+    sequence = np.sin(2 * np.pi * np.arange(count) / 64) + 1e-3 * np.sin(4 * np.pi * np.arange(count) / 64)
+    if fails:
+        with pytest.raises(FinsizerError, match=f"{count} samples with NaN or missing values, 64 finite ones needed"):
+            tracking.sfdr_db(sequence)
+    else:
+        assert tracking.sfdr_db(sequence) == (pytest.approx(60.0, abs=1e-6), 2)
+
+
+# ---------------------------------------------------------------------------
+# The lower of d = 1 and d = 0
+# ---------------------------------------------------------------------------
+
+def with_spur(bin_, below_db):
+    n = np.arange(64)
+    return np.sin(2 * np.pi * n / 64) + 10 ** (-below_db / 20) * np.sin(2 * np.pi * bin_ * n / 64)
+
+
+# (d = 1, d = 0) as (dB, spur bin): the lower figure under d = 1, then under d = 0
+PICKS = [({1: (60.0, 2), 0: (70.0, 3)}, 1), ({1: (70.0, 3), 0: (60.0, 2)}, 0)]
+
+
+def fake_charges(figures):
+    def charges(branch, tone, d, steps=1000):
+        return with_spur(figures[d][1], figures[d][0])
+    return charges
+
+
+@pytest.mark.parametrize("figures, lower_d", PICKS)
+def test_predicted_sfdr_takes_the_lower_bit(monkeypatch, figures, lower_d):
+    monkeypatch.setattr(tracking, "charges", fake_charges(figures))
+    lower, found = tracking.predicted_sfdr(None, TONE)
+    assert lower == pytest.approx(60.0, abs=1e-6)
+    assert lower == found[lower_d][0]
+    for d in (1, 0):
+        assert found[d] == (pytest.approx(figures[d][0], abs=1e-6), figures[d][1])
+
+
+DESIGN = {"tone":   {"frequency_mhz": 1.0, "amplitude_v": 0.25, "samples": 64},
+          "levels": {"vcm": 0.75},
+          "clock":  {"frequency_mhz": 64.0}}
+
+
+@pytest.mark.parametrize("figures, lower_d", PICKS)
+def test_sizing_reports_the_spur_of_the_lower_bit(monkeypatch, figures, lower_d):
+    monkeypatch.setattr(tracking, "charges", fake_charges(figures))
+    monkeypatch.setattr(sampling_branch, "branch_model", lambda *arguments: None)
+    found = sampling_branch.predict(None, DESIGN, None, None, None, None)
+    assert found == {"sfdr_db": 60.0, "sfdr_d1_db": figures[1][0], "sfdr_d0_db": figures[0][0],
+                     "spur_bin": figures[lower_d][1]}
+
+
 # ---------------------------------------------------------------------------
 # Garbled settings
 # ---------------------------------------------------------------------------
@@ -137,6 +192,63 @@ def test_unknown_bit_fails():
 def test_incoherent_tone_fails():
     with pytest.raises(FinsizerError, match="one cycle"):
         tracking.sampled(branch([100.0] * len(VOLTS)), tracking.Tone(frequency=1.1e6), 1)
+
+
+# ---------------------------------------------------------------------------
+# Limits of the settings
+# ---------------------------------------------------------------------------
+
+# The curve may fall 1e-9 V short of the swing at either end. The swing runs
+# from the lower of the tone's trough and refn to the higher of its crest and
+# refp: the references set it with the tone of 0.25 V, the tone with 0.625 V.
+@pytest.mark.parametrize("amplitude, low, high, words", [
+    (0.25,  0.25  + 0.9e-9, 1.25,           None),
+    (0.25,  0.25  + 1.1e-9, 1.25,           "from 0.25 V to 1.25 V"),
+    (0.25,  0.25,           1.25  - 0.9e-9, None),
+    (0.25,  0.25,           1.25  - 1.1e-9, "from 0.25 V to 1.25 V"),
+    (0.625, 0.125 + 0.9e-9, 1.375,          None),
+    (0.625, 0.125 + 1.1e-9, 1.375,          "from 0.125 V to 1.375 V"),
+    (0.625, 0.125,          1.375 - 0.9e-9, None),
+    (0.625, 0.125,          1.375 - 1.1e-9, "from 0.125 V to 1.375 V"),
+])
+def test_curve_just_covering_and_just_short_of_the_swing(amplitude, low, high, words):
+    setting = branch([100.0] * 3, volts=(low, 0.75, high))
+    tone    = tracking.Tone(amplitude=amplitude)
+    if words is None:
+        found = tracking.sampled(setting, tone, 1)
+        assert all(found[side].shape == (64,) and np.all(np.isfinite(found[side])) for side in ("p", "n"))
+        return
+    with pytest.raises(FinsizerError, match=re.escape(f"the curve covers {low} V to {high} V, the branch swings {words}")):
+        tracking.sampled(setting, tone, 1)
+
+
+# One tone cycle may miss the sample count by 1e-6 samples either way.
+@pytest.mark.parametrize("cycle, fails", [(64 + 0.9e-6, False), (64 + 1.1e-6, True),
+                                          (64 - 0.9e-6, False), (64 - 1.1e-6, True)])
+def test_tone_just_inside_and_just_past_one_cycle(cycle, fails):
+    tone = tracking.Tone(frequency=64e6 / cycle)
+    if fails:
+        with pytest.raises(FinsizerError, match="is not one cycle in 64 samples"):
+            tracking.sampled(branch([100.0] * len(VOLTS)), tone, 1)
+    else:
+        assert tracking.sampled(branch([100.0] * len(VOLTS)), tone, 1)["p"].shape == (64,)
+
+
+@pytest.mark.parametrize("samples, fails", [(8, False), (7, True)])
+def test_eight_samples_run_and_seven_fail(samples, fails):
+    tone = tracking.Tone(frequency=64e6 / samples, samples=samples)
+    if fails:
+        with pytest.raises(FinsizerError, match=f"is not one cycle in {samples} samples"):
+            tracking.sampled(branch([100.0] * len(VOLTS)), tone, 1)
+    else:
+        assert tracking.sampled(branch([100.0] * len(VOLTS)), tone, 1)["n"].shape == (samples,)
+
+
+def test_predicted_sfdr_of_fewer_than_64_samples_fails():
+    # the check admits 32 samples, the 64-point spectrum refuses them
+    tone = tracking.Tone(frequency=2e6, samples=32)
+    with pytest.raises(FinsizerError, match="32 samples with NaN or missing values, 64 finite ones needed"):
+        tracking.predicted_sfdr(branch([100.0] * len(VOLTS)), tone)
 
 
 # ---------------------------------------------------------------------------
