@@ -10,6 +10,7 @@ import numpy as np
 from finsizer.errors import FinsizerError
 
 HARMONIC_BINS = range(2, 33)      # every bin of a 64-point spectrum but DC and the tone
+STEP_LIMIT    = 0.5               # integration step against the shortest R Cs of the tracking phase
 
 
 # ---------------------------------------------------------------------------
@@ -73,6 +74,10 @@ def check(branch, tone):
     if low < volts[0] - 1e-9 or high > volts[-1] + 1e-9:
         raise FinsizerError(f"tracking model: the curve covers {volts[0]} V to {volts[-1]} V, the branch swings "
                             f"from {low} V to {high} V")
+    for name in ("frequency", "amplitude", "common", "clock"):
+        value = getattr(tone, name)
+        if not math.isfinite(value) or value <= 0:
+            raise FinsizerError(f"tracking model: tone {name} = {value!r} is not a positive number")
     if tone.samples < 8 or abs(tone.clock / tone.frequency - tone.samples) > 1e-6:
         raise FinsizerError(f"tracking model: a tone of {tone.frequency:g} Hz at {tone.clock:g} Hz is not one cycle "
                             f"in {tone.samples} samples")
@@ -113,6 +118,13 @@ def sampled(branch, tone, d, steps=1000):
 
     volts = np.asarray(branch.volts, dtype=float)
     ohms = np.asarray(branch.ohms, dtype=float)
+
+    # RK4 loses the charge long before it turns unstable, so the step is held
+    # to half the shortest time constant that the gate reaches
+    shortest = (float(np.min(ohms)) + branch.series) * branch.cs
+    if branch.track / steps > STEP_LIMIT * shortest:
+        raise FinsizerError(f"tracking model: {steps} steps of {branch.track / steps:.3g} s over the tracking phase, "
+                            f"above {STEP_LIMIT:g} of the shortest R Cs ({shortest:.3g} s)")
     period = 1.0 / tone.clock
     instants = np.arange(tone.samples) * period
     omega = 2 * math.pi * tone.frequency

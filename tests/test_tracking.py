@@ -194,22 +194,29 @@ def test_incoherent_tone_fails():
         tracking.sampled(branch([100.0] * len(VOLTS)), tracking.Tone(frequency=1.1e6), 1)
 
 
-@pytest.mark.xfail(strict=True, reason="the check tests no field of the tone for a finite number: a NaN amplitude, "
-                   "common level or frequency runs to samples of NaN, and a frequency of 0 raises ZeroDivisionError; "
-                   "predicted_sfdr refuses the NaN samples only in sfdr_db")
 @pytest.mark.parametrize("changes", [{"amplitude": math.nan}, {"common": math.nan}, {"frequency": math.nan},
-                                     {"frequency": 0.0}])
+                                     {"frequency": 0.0}, {"amplitude": -0.25}, {"clock": math.inf}])
 def test_garbled_tone_fails(changes):
-    with pytest.raises(FinsizerError):
+    name = next(iter(changes))
+    with pytest.raises(FinsizerError, match=f"tone {name} = .* is not a positive number"):
         tracking.sampled(branch([100.0] * len(VOLTS)), tracking.Tone(**changes), 1)
 
 
-@pytest.mark.xfail(strict=True, reason="nothing bounds the integration step: 10 steps of 0.66 ns against R Cs = "
-                   "0.2 ns leave RK4 unstable, the charges come out about 1600 times Cs times 1.5 V, and the model "
-                   "still returns an SFDR of 301 dB")
 def test_integration_step_too_coarse_for_the_branch_fails():
-    with pytest.raises(FinsizerError):
+    # 10 steps of 0.66 ns against R Cs = 0.2 ns
+    with pytest.raises(FinsizerError, match="10 steps of 6.6e-10 s"):
         tracking.predicted_sfdr(branch([100.0] * len(VOLTS)), TONE, steps=10)
+
+
+@pytest.mark.parametrize("steps, refused", [(67, False), (65, True)])
+def test_integration_step_just_inside_and_just_past_its_limit(steps, refused):
+    # 100 ohm and 2 pF give 0.2 ns, so the limit is 0.1 ns: 66 steps of 6.6 ns
+    found = branch([100.0] * len(VOLTS))
+    if refused:
+        with pytest.raises(FinsizerError, match="above 0.5 of the shortest R Cs"):
+            tracking.sampled(found, TONE, 1, steps=steps)
+    else:
+        assert set(tracking.sampled(found, TONE, 1, steps=steps)) == {"p", "n"}
 
 
 # ---------------------------------------------------------------------------
