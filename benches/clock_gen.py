@@ -233,16 +233,23 @@ def phase_timing(waves, vdd, settings, bits=TIMING_BITS):
     return timing
 
 
-def clock_sources(timing, period, dac):
+def clock_sources(timing, period, dac, bit=None):
     """Pulse sources of the ten phases. dac 'held' gives F2d1 an amplitude of d and F2d2 of 1 - d in every
-    period; 'alternating' pulses F2d1 in even periods and F2d2 in odd ones."""
+    period, or with a bit of 1 or 0 pulses that bit's phase and holds the other one off; 'alternating' pulses
+    F2d1 in even periods and F2d2 in odd ones."""
+    if bit not in (None, 0, 1) or (bit is not None and dac != "held"):
+        raise BenchError(f"no DAC pattern {dac!r} with bit {bit!r}")
     lines = []
     for name in PHASES:
         start, rise, flat, fall = timing[name]
         low, high = ("{vdd}", "0") if name in HIGH_FIRST else ("0", "{vdd}")
         repeat = period
         if name.startswith("f2d"):
-            if dac == "held":
+            if dac == "held" and bit is not None:
+                if name.startswith("f2d2" if bit else "f2d1"):
+                    lines.append(f"V{name} {name} 0 {low}")
+                    continue
+            elif dac == "held":
                 amplitude = "d" if name.startswith("f2d1") else "(1 - d)"
                 low, high = (("{vdd}", f"{{vdd - {amplitude} * vdd}}") if name in HIGH_FIRST
                              else ("0", f"{{{amplitude} * vdd}}"))

@@ -58,28 +58,42 @@ def load_sizing(path):
 
 def simulate(folder, name, deck):
     """Run one deck in the folder with one thread and return its standard output."""
+    return simulate_all(folder, {name: deck})[name]
+
+
+def simulate_all(folder, decks):
+    """Run the decks {name: text} in the folder side by side, one thread each, and return {name: standard
+    output}. Every run ends before the first failure, in the order given, is raised."""
     binary = shutil.which("ngspice")
     if binary is None:
         raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
     if "SPICE_USERINIT_DIR" not in os.environ:
         (folder / ".spiceinit").write_text(SPICEINIT)
-
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([binary, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, errors="replace")
-    log, errors = folder / f"{name}.log", folder / f"{name}.err"
-    log.write_text(done.stdout)
-    errors.write_text(done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{folder / name}.sp: ngspice exited with {done.returncode}; see {log} and {errors}")
-    for text, path in ((done.stdout, log), (done.stderr, errors)):
-        found = FAILURE.search(text)
-        if found:
-            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-            raise BenchError(f"{path}: ngspice reported '{line}'")
-    return done.stdout
+
+    # start every run, then wait for all
+    running = {}
+    for name, deck in decks.items():
+        (folder / f"{name}.sp").write_text(deck)
+        with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
+            running[name] = subprocess.Popen([binary, "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                             stdin=subprocess.DEVNULL, stdout=log, stderr=errors)
+    codes = {name: process.wait() for name, process in running.items()}
+
+    found = {}
+    for name, code in codes.items():
+        log, errors = folder / f"{name}.log", folder / f"{name}.err"
+        if code != 0:
+            raise BenchError(f"{folder / name}.sp: ngspice exited with {code}; see {log} and {errors}")
+        texts = {path: path.read_text(errors="replace") for path in (log, errors)}
+        for path, text in texts.items():
+            match = FAILURE.search(text)
+            if match:
+                line = text[text.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
+                raise BenchError(f"{path}: ngspice reported '{line}'")
+        found[name] = texts[log]
+    return found
 
 
 def included(paths):

@@ -3,6 +3,7 @@
 # sampler_sfdr.py   Runner of the sampling-branch benches at one corner
 # ---------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -16,15 +17,26 @@ sys.path.insert(0, str(BENCHES))
 
 import clock_gen  # noqa: E402
 import sampler_fft  # noqa: E402
-from runner import BenchError, expect, load_sizing, number, printed, run_folder, simulate, whole  # noqa: E402
+from runner import (BenchError, expect, load_sizing, number, printed, run_folder, simulate,  # noqa: E402
+                    simulate_all, whole)
 
 SIZING          = Path("build/sizing/first_integrator.json")
 DECKS           = {"sfdr": BENCHES / "sampler_sfdr.sp", "ref": BENCHES / "sampler_ref.sp"}
 ENVIRONMENT     = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-STEPS_PER_EDGE  = 1
 BITS            = (1, 0)
 CS_AGREEMENT    = 1e-9
 CHARGES         = "charges.txt"
+
+# Both forms integrate by the trapezoidal rule, which keeps the charge of each
+# step. The full form, with steps no longer than the shortest edge, keeps the
+# numerical floor of the linear stand-in branch below -130 dB; chgtol = 1e-18
+# and abstol = 1e-14 moved the spurs of the extracted branch by 0.2 dB at
+# ss_cold and 1.2 dB at tt (near 97 dB) and took twice as long. The short
+# form, which the sign-off runs, read the extracted branch at ss_cold within
+# 0.05 dB of the full form in a little over half the time; its floor lies near
+# 90 dB, so figures above that read low.
+FORMS   = {"full": {"reltol": 3e-4, "edges": 1}, "short": {"reltol": 1e-3, "edges": 16}}
+OPTIONS = ".options klu reltol={reltol:g} abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=trap"
 
 WELL     = re.compile(r"^well (\w+) (pw|nw) (a|b) (\S+)\s*$")
 JUNCTION = re.compile(r"^junction (\w+) (\w+) (drain|source) (\S+)\s*$")
@@ -69,12 +81,19 @@ def read_sizing(path, corner, tone=True):
     return parameters
 
 
-def with_clocks(parameters, timing, period):
-    """The parameters with the step that the shortest edge of the simulated phases allows."""
+def with_clocks(parameters, timing, period, edges=1):
+    """The parameters with the step that the shortest edge of the simulated phases allows, times edges."""
     if abs(period - parameters["period"]) > 1e-15:
         raise BenchError(f"the clock generator ran at {period:g} s, the sizing result gives {parameters['period']:g} s")
+    missing = [name for name in clock_gen.PHASES if name not in timing]
+    if missing:
+        raise BenchError(f"the clock generator's timing has no phase {missing[0]}")
+    for name in clock_gen.PHASES:
+        if not all(math.isfinite(value) and value > 0 for value in timing[name][1::2]):
+            raise BenchError(f"the clock generator's timing gives {name} the edges {timing[name][1::2]!r}, "
+                             f"not positive times")
     edge = min(min(rise, fall) for _, rise, _, fall in timing.values())
-    return dict(parameters, edge=edge, tmax=edge / STEPS_PER_EDGE)
+    return dict(parameters, edge=edge, tmax=edge * edges)
 
 
 def read_tone(data, period_ns, path):
@@ -159,13 +178,13 @@ def well_nets(text):
 # ngspice
 # ---------------------------------------------------------------------------
 
-def compose(body, header, netlist, parameters, clocks=()):
-    """The run deck: the body's title, the header, the cells, the parameters and the clock sources, then
-    the body."""
+def compose(body, header, netlist, parameters, clocks=(), options=()):
+    """The run deck: the body's title, the header, the cells, the parameters, the clock sources and the
+    options, then the body."""
     lines = Path(body).read_text().splitlines()
     included = [f'.include "{header}"', f'.include "{netlist}"']
     values = [f".param {name} = {value!r}" for name, value in parameters.items()]
-    return "\n".join([lines[0], *included, *values, *clocks, *lines[1:]]) + "\n"
+    return "\n".join([lines[0], *included, *values, *clocks, *options, *lines[1:]]) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -198,10 +217,16 @@ def read_sfdr(text, path, periods):
     return first, found
 
 
-def run_sfdr(folder, parameters, clocks):
-    deck = compose(DECKS["sfdr"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], parameters, clocks)
-    text = simulate(folder, "sampler_sfdr", deck)
-    capacitance, periods = read_sfdr(text, folder / "sampler_sfdr.log", parameters["periods"])
+def run_sfdr(folder, parameters, timing, period, form):
+    """Both bits side by side, one ngspice run each, and the FFT of their charges."""
+    options = [OPTIONS.format(**FORMS[form])]
+    decks = {f"sampler_sfdr_d{bit}": compose(DECKS["sfdr"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                             parameters | {"d": bit},
+                                             clock_gen.clock_sources(timing, period, "held", bit), options)
+             for bit in BITS}
+    texts = simulate_all(folder, decks)
+    capacitance, periods = read_sfdr("".join(texts[name] for name in decks), folder / "sampler_sfdr_d*.log",
+                                     parameters["periods"])
     charges = folder / CHARGES
     charges.write_text(sampler_fft.format_charges(capacitance, 2 * parameters["amplitude"],
                                                   parameters["lead_in"], periods))
@@ -319,22 +344,31 @@ def run_ref(folder, parameters, clocks):
 # ---------------------------------------------------------------------------
 
 def main(arguments):
-    mode = arguments[0] if arguments else "sfdr"
-    if mode not in DECKS or len(arguments) > 1:
-        print("usage: sampler_sfdr.py [ref]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="sampler_sfdr.py", description="The sampling-branch benches.")
+    parser.add_argument("mode", nargs="?", choices=sorted(DECKS), default="sfdr")
+    parser.add_argument("--form", choices=sorted(FORMS), default="full",
+                        help="simulator settings of sampler_sfdr (the sign-off runs the short form)")
+    try:
+        options = parser.parse_args(arguments)
+    except SystemExit as stop:
+        return stop.code
+    mode = options.mode
     try:
         folder = run_folder(ENVIRONMENT)
         parameters = read_sizing(SIZING, os.environ["SIGNOFF_CORNER"], tone=mode == "sfdr")
 
         # the phases of the clock generator's schematic at this corner and sample
         timing, period = clock_gen.simulated_timing(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"])
-        parameters = with_clocks(parameters, timing, period)
-        clocks = clock_gen.clock_sources(timing, period, "held" if mode == "sfdr" else "alternating")
         print("clock phases from the clock generator's schematic at this corner: "
               + ", ".join(f"{name} {1e9 * start:.3f}/{1e9 * rise:.3f}/{1e9 * flat:.3f}/{1e9 * fall:.3f}"
                           for name, (start, rise, flat, fall) in timing.items()) + " ns (start/rise/flat/fall)")
-        return run_sfdr(folder, parameters, clocks) if mode == "sfdr" else run_ref(folder, parameters, clocks)
+        if mode == "sfdr":
+            print(f"form {options.form}: {OPTIONS.format(**FORMS[options.form])}, steps up to "
+                  f"{FORMS[options.form]['edges']} of the shortest edge")
+            parameters = with_clocks(parameters, timing, period, FORMS[options.form]["edges"])
+            return run_sfdr(folder, parameters, timing, period, options.form)
+        parameters = with_clocks(parameters, timing, period)
+        return run_ref(folder, parameters, clock_gen.clock_sources(timing, period, "alternating"))
     except BenchError as error:
         print(f"sampler_{mode}: {error}", file=sys.stderr)
         return 1

@@ -4,16 +4,18 @@ sampler_sfdr
 * ---------------------------------------------------------------------------
 
 * The runner puts the header, the cells, the parameters (period, edge, tmax,
-* fin, amplitude, periods, w_cs, l_cs) and the clock sources above this body. The
-* clocks repeat one period of the clock generator's schematic, simulated
-* at the corner and sample, with F1 falling at the start of each period.
+* fin, amplitude, periods, w_cs, l_cs, d), the clock sources and the
+* simulator options of the bench's form above this body, and runs the deck
+* once for each bit. The clocks repeat one period of the clock generator's
+* schematic, simulated at the corner and sample, with F1 falling at the start
+* of each period.
 
-.param d      = 1
 .param vcmi   = 0.45
 .param vcm    = 0.75
 .param tstop  = {periods * period}
 .csparam period  = {period}
 .csparam periods = {periods}
+.csparam bit     = {d}
 
 * supplies, references and common modes
 Vdd  vdd  0 {vdd}
@@ -50,43 +52,28 @@ Rqp qp 0 1e15
 Rqn qn 0 1e15
 Rqc qc 0 1e15
 
-* Tolerances and a step no longer than an edge (tmax) keep the numerical
-* floor of the linear stand-in branch below -130 dB. On the extracted branch
-* chgtol = 1e-18 and abstol = 1e-14 moved the spurs by 0.2 dB at ss_cold and
-* 1.2 dB at tt (near 97 dB) and took twice as long; reltol = 1e-4 without
-* KLU moved them by 0.1 dB more. Trapezoidal integration keeps the charge of
-* each step.
-.options klu reltol=3e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=trap
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
 set num_threads=1
-let bit = 1
-while bit >= 0
-  if bit < 1
-    alterparam d = 0
-    reset
-  end
-  run
+run
 
-  * charge of each period, from one start of F1's fall to the next
-  let last = length(time) - 1
-  let cs_pf = v(qc)[last]
-  print bit
-  print cs_pf
-  let k = 0
-  let start = 0
-  while k < periods
-    * 1 fs back, so that the breakpoint at the start of F1's fall is found
-    let boundary = (k + 1) * period - 1e-15
-    let next = floor(mean(time lt boundary) * length(time) + 0.5)
-    let charge_p = v(qp)[next] - v(qp)[start]
-    let charge_n = v(qn)[next] - v(qn)[start]
-    print k charge_p charge_n
-    let start = next
-    let k = k + 1
-  end
-  let bit = bit - 1
+* charge of each period, from one start of F1's fall to the next
+let last = length(time) - 1
+let cs_pf = v(qc)[last]
+print bit
+print cs_pf
+let k = 0
+let start = 0
+while k < periods
+  * 1 fs back, so that the breakpoint at the start of F1's fall is found
+  let boundary = (k + 1) * period - 1e-15
+  let next = floor(mean(time lt boundary) * length(time) + 0.5)
+  let charge_p = v(qp)[next] - v(qp)[start]
+  let charge_n = v(qn)[next] - v(qn)[start]
+  print k charge_p charge_n
+  let start = next
+  let k = k + 1
 end
 .endc
 .end

@@ -501,6 +501,27 @@ def test_dac_pulses_alternating():
     assert found["f2d2b"][2:] == pytest.approx((1.16 + 15.625, 0.16, 0.18, HALF - 0.64, 31.25), abs=1e-9)
 
 
+@pytest.mark.parametrize("bit, on, off", [(1, "f2d1", "f2d2"), (0, "f2d2", "f2d1")])
+def test_dac_held_at_one_bit(bit, on, off):
+    # the bit's phase pulses to the rails, the other phase and its complement stay off
+    lines = {line.split()[1]: line for line in bench.clock_sources(TIMING, PERIOD, "held", bit)}
+    assert list(lines) == list(bench.PHASES)
+    assert lines[off] == f"V{off} {off} 0 0"
+    assert lines[off + "b"] == f"V{off}b {off}b 0 {{vdd}}"
+    for name in (on, on + "b"):
+        match = PULSE.match(lines[name])
+        start, rise, flat, fall = TIMING_NS[name]
+        assert (match[3], match[4]) == (("{vdd}", "0") if name in HIGH_AT_START else ("0", "{vdd}"))
+        assert [float(word) / NS for word in match.groups()[4:]] == pytest.approx([start, rise, fall, flat, 15.625],
+                                                                                  abs=1e-9)
+
+
+@pytest.mark.parametrize("dac, bit", [("held", 2), ("alternating", 1), ("held", True + 1)])
+def test_bit_outside_a_held_dac_fails(dac, bit):
+    with pytest.raises(BenchError, match="no DAC pattern"):
+        bench.clock_sources(TIMING, PERIOD, dac, bit)
+
+
 def test_unknown_dac_pattern_fails():
     with pytest.raises(BenchError, match="no DAC pattern 'random'"):
         bench.clock_sources(TIMING, PERIOD, "random")

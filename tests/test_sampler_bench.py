@@ -19,6 +19,7 @@ from runner import BenchError  # noqa: E402
 CASES  = Path(__file__).resolve().parent / "cases/sampler"
 SIZING = CASES / "sizing.json"
 IDEAL  = CASES / "ideal_branch.spice"
+SHORT_FLOOR_DB = 100            # dB; the linear stand-in gave 108.5 dB in the short form and above 130 dB in the full one
 
 # stand-ins of the cells that the runner's clock generator run includes
 STAND_INS = {"clock_generator": "ideal_generator.spice", "sampling_branch": "ideal_branch.spice",
@@ -74,47 +75,60 @@ def schematic_netlist(drop=None):
 # Sizing result
 # ---------------------------------------------------------------------------
 
+def phases(**changes):
+    """Timing of the ten phases, (start, rise, flat, fall) in s: rises 0.15 ns, falls 0.20 ns, f2 0.12/0.30 ns."""
+    timing = {name: (0.0, 0.15e-9, 7e-9, 0.2e-9) for name in bench.clock_gen.PHASES}
+    timing["f2"] = (0.5e-9, 0.12e-9, 6e-9, 0.3e-9)
+    timing.update(changes)
+    return timing
+
+
 def test_timing_of_a_corner():
     # 3 + 64 periods of 15.625 ns; 1 MHz; the step follows the shortest simulated edge
     parameters = bench.read_sizing(SIZING, "tt")
     assert parameters["period"] == pytest.approx(15.625e-9)
     assert parameters["fin"] == pytest.approx(1e6)
-    timing = {"f1": (0.0, 0.15e-9, 7e-9, 0.2e-9), "f2": (0.5e-9, 0.12e-9, 6e-9, 0.3e-9)}
-    clocked = bench.with_clocks(parameters, timing, 15.625e-9)
+    clocked = bench.with_clocks(parameters, phases(), 15.625e-9)
     assert clocked["edge"] == pytest.approx(0.12e-9)
     assert clocked["tmax"] == pytest.approx(0.12e-9)
+
+
+def test_step_of_each_form():
+    # the full form steps no further than the shortest edge, the short form 16 of them
+    parameters = bench.read_sizing(SIZING, "tt")
+    for form, edges in (("full", 1), ("short", 16)):
+        clocked = bench.with_clocks(parameters, phases(), 15.625e-9, bench.FORMS[form]["edges"])
+        assert clocked["tmax"] == pytest.approx(0.12e-9 * edges)
 
 
 def test_clock_of_another_period_fails():
     parameters = bench.read_sizing(SIZING, "tt")
     with pytest.raises(BenchError, match="the clock generator ran at 1.6e-08 s, the sizing result gives 1.5625e-08 s"):
-        bench.with_clocks(parameters, {"f1": (0.0, 1e-10, 7e-9, 1e-10)}, 16e-9)
+        bench.with_clocks(parameters, phases(), 16e-9)
     assert parameters["periods"] == 67
     assert parameters["w_cs"] == 22.21
 
 
 @pytest.mark.parametrize("phase, ramp", [("f1", "rise"), ("f2", "fall"), ("f2", "rise"), ("f1", "fall")])
 def test_step_follows_the_least_edge_of_any_phase(phase, ramp):
-    # rises 0.15 ns and 0.12 ns, falls 0.20 ns and 0.30 ns, one of them made 0.09 ns
-    timing = {"f1": [0.0, 0.15e-9, 7e-9, 0.2e-9], "f2": [0.5e-9, 0.12e-9, 6e-9, 0.3e-9]}
+    # one of the rises or falls of f1 and f2 made 0.09 ns
+    timing = {name: list(value) for name, value in phases().items()}
     timing[phase][1 if ramp == "rise" else 3] = 0.09e-9
     clocked = bench.with_clocks(bench.read_sizing(SIZING, "tt"), {name: tuple(value) for name, value in timing.items()},
                                 15.625e-9)
     assert clocked["edge"] == pytest.approx(0.09e-9, rel=1e-12)
-    assert clocked["tmax"] == pytest.approx(0.09e-9 / bench.STEPS_PER_EDGE, rel=1e-12)
+    assert clocked["tmax"] == pytest.approx(0.09e-9, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with_clocks takes min() of the edges unchecked, so a NaN edge "
-                                       "is dropped or passed on by its place, and an empty timing raises ValueError, "
-                                       "not BenchError; clock_gen.simulated_timing gives finite edges of all ten "
-                                       "phases")
-@pytest.mark.parametrize("timing", [
-    {"f1": (0.0, math.nan, 7e-9, 0.2e-9), "f2": (0.5e-9, 0.12e-9, 6e-9, 0.3e-9)},
-    {"f1": (0.0, 0.15e-9, 7e-9, 0.2e-9), "f2": (0.5e-9, math.nan, 6e-9, 0.3e-9)},
-    {},
-], ids=["nan_first", "nan_second", "none"])
-def test_garbled_or_missing_edges_fail(timing):
-    with pytest.raises(BenchError):
+@pytest.mark.parametrize("timing, message", [
+    (phases(f1=(0.0, math.nan, 7e-9, 0.2e-9)), "gives f1 the edges"),
+    (phases(f2=(0.5e-9, 0.12e-9, 6e-9, math.nan)), "gives f2 the edges"),
+    (phases(f2d1=(0.5e-9, 0.0, 6e-9, 0.3e-9)), "gives f2d1 the edges"),
+    ({}, "has no phase f1"),
+    ({name: value for name, value in phases().items() if name != "f2d2b"}, "has no phase f2d2b"),
+], ids=["nan_first", "nan_second", "zero", "none", "one_missing"])
+def test_garbled_or_missing_edges_fail(timing, message):
+    with pytest.raises(BenchError, match=message):
         bench.with_clocks(bench.read_sizing(SIZING, "tt"), timing, 15.625e-9)
 
 
@@ -366,7 +380,7 @@ def test_netlist_without_wells_is_named():
 # Runs of the linear stand-in (a few seconds each)
 # ---------------------------------------------------------------------------
 
-def run_stand_in(tmp_path, monkeypatch, capsys, mode, section="tt"):
+def run_stand_in(tmp_path, monkeypatch, capsys, mode, section="tt", form=()):
     """Run the runner on the stand-in branch at tt, 27 C, 1.5 V; return its exit code and figures."""
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     header = tmp_path / "header.spice"
@@ -384,7 +398,7 @@ def run_stand_in(tmp_path, monkeypatch, capsys, mode, section="tt"):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.chdir(tmp_path)
 
-    code = bench.main([] if mode == "sfdr" else [mode])
+    code = bench.main(([] if mode == "sfdr" else [mode]) + list(form))
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
     return code, {name: float(value) for name, value in figures.items()}, output
@@ -397,6 +411,21 @@ def test_floor_of_the_bench(tmp_path, monkeypatch, capsys):
     assert figures["cs_pf"] == pytest.approx(1.99988, abs=2e-5)
     assert figures["fundamental_d1_pc"] == pytest.approx(0.5 * figures["cs_pf"], rel=1e-3)
     assert figures["sfdr_db"] > 130
+
+
+def test_floor_of_the_short_form(tmp_path, monkeypatch, capsys):
+    # looser tolerances and longer steps, both bits run side by side
+    code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "sfdr", form=["--form", "short"])
+    assert code == 0, output.err
+    assert "form short: .options klu reltol=0.001" in output.out
+    assert figures["fundamental_d1_pc"] == pytest.approx(0.5 * figures["cs_pf"], rel=1e-3)
+    assert figures["sfdr_db"] > SHORT_FLOOR_DB
+    assert (tmp_path / "run/sampler_sfdr_d1.log").is_file() and (tmp_path / "run/sampler_sfdr_d0.log").is_file()
+
+
+def test_unknown_form_fails(tmp_path, monkeypatch, capsys):
+    assert bench.main(["--form", "medium"]) == 2
+    assert "invalid choice: 'medium'" in capsys.readouterr().err
 
 
 def test_mismatch_sample_stays_across_both_runs(tmp_path, monkeypatch, capsys):

@@ -184,7 +184,6 @@ These test cases fail and stay in the suite as expected failures.
 | tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic refuses its run at tt, because 10 of the 42 points still move by more than 1e-5 of their step over the last 10 ns of F2, so no figure is held against the 0.167 predicted (doc/fc_ota.rst, section 6.2) |
 | tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic refuses its run at tt for the same reason, so no loop SFDR is held against the 51.6 dB predicted |
 | tests/test_compare.py::test_cmfb_start_up_within_the_limit_at_every_corner | the output common mode with sc_cmfb stays 21.6 mV (ff_cold) to 121.2 mV (ss_cold) off vcm after 32 clocks on the schematic and 26.8 mV to 139.6 mV on the extracted cell, against 5 mV; the replica's offset and a shift between F1 and F2 remain after three attempts (doc/sc_cmfb.rst, section 6) |
-| tests/test_sampler_bench.py::test_garbled_or_missing_edges_fail, three cases | with_clocks in benches/sampler_sfdr.py takes min() of the phases' edges without checking them: a NaN edge is dropped or passed on to the time step by its place, and an empty timing raises ValueError rather than BenchError; clock_gen.simulated_timing, its only source in a run, reads finite waveforms and gives all ten phases |
 
 ## Layout of the repository
 
