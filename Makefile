@@ -8,9 +8,13 @@ FINSIZER := $(PYTHON) -m finsizer.cli
 DESIGN   := designs/first_integrator.toml
 SIZING   := build/sizing/first_integrator.json
 CONFIG   := signoff/first_integrator.toml
+LIMITS   := signoff/first_integrator.limits.toml
+REPORT   := build/signoff/first_integrator/report.json
 CELLS    := tgate_in tgate_ref
+JOBS     ?=
 
-.PHONY: all install tables sizing netlists layouts compare doc test signoff clean
+.PHONY: all install tables sizing netlists layouts compare compare-corners doc test signoff clean
+.DELETE_ON_ERROR:
 
 all: layouts
 
@@ -57,12 +61,26 @@ build/gds/.done: build/spice/.done $(SIZING) $(wildcard finsizer/layout/*.py fin
 # Agreement, tests and sign-off
 # ---------------------------------------------------------------------------
 
-compare: build/compare/ron.json
+# compare writes its stamp last, after every comparison has passed
+COMPARE_INPUTS := build/gds/.done $(SIZING) $(CONFIG) $(LIMITS) signoff/pending $(DESIGN) \
+                  $(wildcard benches/*.sp benches/*.py) $(wildcard finsizer/compare*.py) finsizer/corners.py \
+                  finsizer/modulator.py finsizer/waveforms.py
 
-build/compare/ron.json: build/gds/.done benches/tgate_ron.sp $(wildcard benches/sampler_* benches/ota_*) \
-                        $(wildcard benches/clock_gen* benches/cmfb_startup*) finsizer/compare.py \
-                        finsizer/compare_clocking.py finsizer/modulator.py finsizer/waveforms.py
-	$(FINSIZER) compare --extracted
+compare: build/compare/.done
+
+build/compare/.done: $(COMPARE_INPUTS) $(REPORT)
+	$(FINSIZER) compare --extracted $(if $(JOBS),--jobs $(JOBS))
+
+# The sign-off is run by make signoff or by CI before make test, never by compare.
+$(REPORT):
+	@echo "make: $@ is missing: run make signoff (signoff run $(CONFIG)) before make test" >&2
+	@exit 1
+
+# comparisons that are only reported, outside CI
+compare-corners: build/compare/corners/.done
+
+build/compare/corners/.done: $(COMPARE_INPUTS)
+	$(FINSIZER) compare --corners $(if $(JOBS),--jobs $(JOBS))
 
 # plots of the datasheets, committed under doc/
 doc: compare

@@ -44,7 +44,12 @@ def parser():
     compare = commands.add_parser("compare", help="hold the predictions against ngspice")
     compare.add_argument("--sizing", default=SIZING)
     compare.add_argument("--out", default="build/compare")
-    compare.add_argument("--extracted", action="store_true", help="also run the extracted netlists")
+    compare.add_argument("--jobs", type=int, default=None, help="signoff sim runs at a time (default: the cores)")
+    mode = compare.add_mutually_exclusive_group()
+    mode.add_argument("--extracted", action="store_true",
+                      help="also read the extracted figures of the sign-off run of this build")
+    mode.add_argument("--corners", action="store_true",
+                      help="the comparisons that are only reported, into OUT/corners")
     return top
 
 

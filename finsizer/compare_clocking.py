@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from finsizer import waveforms
-from finsizer.compare import pyplot, read_figures, save, signoff_sim
+from finsizer.compare_common import PENDING, pyplot, read_figures, read_pending, save
 from finsizer.errors import FinsizerError
 
 CLOCK_BENCH     = "clock_gen"
@@ -16,6 +16,7 @@ CLOCK_FIGURES   = ["t_settle_ns", "gap_min_ns", "gap_f1d_f2d_ns", "gap_f2d_f1_ns
                    "skew_f1_ns", "skew_f2_ns", "order", "phase", "capture", "idd_ua"]
 CMFB_FIGURES    = ["cm_error_mv", "cm_error_vss_mv", "cm_error_vdd_mv", "clocks_to_limit_vss", "clocks_to_limit_vdd"]
 PLOTTED         = ("clk", "f1", "f1d", "f2", "f2d1", "f2d2")
+STARTUP_KEY     = "finsizer:cell:sc_cmfb:startup"
 
 
 # ---------------------------------------------------------------------------
@@ -86,27 +87,52 @@ def plot_phases(run, path, periods=2):
 # CMFB
 # ---------------------------------------------------------------------------
 
-def cmfb_rows(sizing, schematic, extracted=None):
+def cmfb_rows(sizing, schematic=None, extracted=None):
     """Per corner the common-mode error after the start-up clocks, predicted, schematic and extracted,
-    against the design's error limit (a listed miss where it is over)."""
+    against the design's error limit; the extracted figure stands where there is one.
+
+    Either set of runs may be left out; where both are given, both must hold
+    the same corners."""
     try:
         cell = sizing["cells"]["sc_cmfb"]
         predicted, limit = cell["predicted"], cell["error_mv"]
     except (KeyError, TypeError):
         raise FinsizerError("the sizing result holds no sc_cmfb with its predictions and error_mv") from None
+    if schematic is None and extracted is None:
+        raise FinsizerError("no start-up run of sc_cmfb")
     rows = []
-    for corner, figures in sorted(schematic.items()):
+    for corner in sorted(schematic if schematic is not None else extracted):
         if corner not in predicted:
             raise FinsizerError(f"no predicted start-up error of sc_cmfb at {corner}")
         guess = max(predicted[corner]["error_from_vss_mv"], predicted[corner]["error_from_vdd_mv"])
-        row = {"corner": corner, "predicted": guess, "schematic": figures["cm_error_mv"], "limit": limit}
+        row = {"corner": corner, "predicted": guess, "limit": limit}
+        if schematic is not None:
+            row["schematic"] = schematic[corner]["cm_error_mv"]
         if extracted is not None:
             if corner not in extracted:
                 raise FinsizerError(f"no extracted start-up run of sc_cmfb at {corner}")
             row["extracted"] = extracted[corner]["cm_error_mv"]
-        worst = row.get("extracted", row["schematic"])
+        worst = row.get("extracted", row.get("schematic"))
         row["met"] = worst <= limit
         rows.append(row)
+    return rows
+
+
+def hold_startup(rows, pending=PENDING):
+    """Adds the pending reason to each start-up row that misses the limit; fails where the pending list
+    holds no row for it, or holds one while every corner meets the limit."""
+    listed = read_pending(pending)
+    missed = [row for row in rows if not row["met"]]
+    if not missed and STARTUP_KEY in listed:
+        raise FinsizerError(f"sc_cmfb meets {rows[0]['limit']:g} mV at every corner, so {pending} must drop "
+                            f"its row {STARTUP_KEY}")
+    for row in missed:
+        if STARTUP_KEY not in listed:
+            worst = row.get("extracted", row.get("schematic"))
+            raise FinsizerError(f"sc_cmfb at {row['corner']}: the common-mode error after the start-up clocks is "
+                                f"{worst:.2f} mV against {row['limit']:g} mV, and {pending} holds no row "
+                                f"{STARTUP_KEY}")
+        row["pending"] = listed[STARTUP_KEY]
     return rows
 
 
@@ -114,9 +140,11 @@ def cmfb_report(rows):
     lines = ["# sc_cmfb: output common mode after the start-up clocks, worst of the vss and vdd starts", "",
              "| corner | predicted mV | schematic mV | extracted mV | limit mV | met |", "|---|---|---|---|---|---|"]
     for row in rows:
+        schematic = f"{row['schematic']:.2f}" if "schematic" in row else "-"
         extracted = f"{row['extracted']:.2f}" if "extracted" in row else "-"
-        lines.append(f"| {row['corner']} | {row['predicted']:.2f} | {row['schematic']:.2f} | {extracted} | "
-                     f"{row['limit']:g} | {'yes' if row['met'] else 'NO'} |")
+        met = "yes" if row["met"] else f"NO, listed in {PENDING}" if "pending" in row else "NO"
+        lines.append(f"| {row['corner']} | {row['predicted']:.2f} | {schematic} | {extracted} | "
+                     f"{row['limit']:g} | {met} |")
     return "\n".join(lines) + "\n"
 
 
@@ -151,33 +179,55 @@ def plot_startup(run, path):
 # Command
 # ---------------------------------------------------------------------------
 
-def compare_clocking(sizing, out, extracted_asked):
-    """Both benches at every corner on the schematic, cmfb_startup also extracted, the reports and the plots."""
+def compare_clocking(sizing, out, clock=None, cmfb=None, pending=PENDING):
+    """The clock generator and the CMFB start-up, the reports and the plots.
+
+    clock and cmfb are each (schematic runs, extracted runs), either being
+    {corner: run folder} or None; a whole pair of None leaves the cell out.
+    The sign-off holds the extracted generator to its rows at every corner,
+    and the band of equation 14 applies to the schematic."""
     import sys
     sys.path.insert(0, str(Path("benches").resolve()))
     out = Path(out)
-    # The sign-off holds the extracted generator to its rows at every corner;
-    # the band of equation 14 applies to the schematic.
-    folder = signoff_sim(CLOCK_BENCH, schematic=True)
-    schematic = read_figures(folder, CLOCK_FIGURES)
-    plot_phases(folder / "tt", out / "clock_phases.png")
-    clocks = clock_rows(sizing, schematic)
+    clocks, startup = [], []
 
-    folder = signoff_sim(CMFB_BENCH, schematic=True)
-    schematic = read_figures(folder, CMFB_FIGURES)
-    plot_startup(folder / "tt", out / "cmfb_startup.png")
-    extracted = read_figures(signoff_sim(CMFB_BENCH, schematic=False), CMFB_FIGURES) if extracted_asked else None
-    cmfb = cmfb_rows(sizing, schematic, extracted)
+    if clock is not None:
+        schematic_runs, extracted_runs = clock
+        schematic = read_figures(schematic_runs, CLOCK_FIGURES)
+        extracted = read_figures(extracted_runs, CLOCK_FIGURES) if extracted_runs is not None else None
+        if "tt" in schematic_runs:
+            plot_phases(schematic_runs["tt"], out / "clock_phases.png")
+        clocks = clock_rows(sizing, schematic, extracted)
 
-    (out / "clocking.json").write_text(json.dumps({"clock": clocks, "cmfb": cmfb}, indent=1) + "\n")
-    (out / "clocking.md").write_text(clock_report(clocks) + "\n" + cmfb_report(cmfb))
+    if cmfb is not None:
+        schematic_runs, extracted_runs = cmfb
+        schematic = read_figures(schematic_runs, CMFB_FIGURES) if schematic_runs is not None else None
+        extracted = read_figures(extracted_runs, CMFB_FIGURES) if extracted_runs is not None else None
+        if schematic_runs is not None and "tt" in schematic_runs:
+            plot_startup(schematic_runs["tt"], out / "cmfb_startup.png")
+        startup = cmfb_rows(sizing, schematic, extracted)
+
+    # a missed start-up is written to the reports before it fails
+    failure = None
+    if startup:
+        try:
+            hold_startup(startup, pending)
+        except FinsizerError as error:
+            failure = error
+    (out / "clocking.json").write_text(json.dumps({"clock": clocks, "cmfb": startup}, indent=1) + "\n")
+    (out / "clocking.md").write_text("\n".join(part for part in (clocks and clock_report(clocks),
+                                                                startup and cmfb_report(startup)) if part))
     for row in clocks:
         state = "within the band" if row["within"] else "OUTSIDE the band"
         print(f"finsizer compare: T_settle at {row['corner']} predicted {row['predicted']:.3f} ns, schematic "
               f"{row['schematic']['t_settle_ns']:.3f} ns ({row['error_pct']:+.1f} %), {state}")
-    for row in cmfb:
-        extracted = f", extracted {row['extracted']:.2f} mV" if "extracted" in row else ""
-        print(f"finsizer compare: sc_cmfb common-mode error at {row['corner']} after the start-up clocks "
-              f"schematic {row['schematic']:.2f} mV{extracted} against {row['limit']:g} mV"
-              f"{'' if row['met'] else ' (NOT MET, listed in signoff/pending)'}")
-    return clocks, cmfb
+    for row in startup:
+        schematic = f" schematic {row['schematic']:.2f} mV" if "schematic" in row else ""
+        extracted = f" extracted {row['extracted']:.2f} mV" if "extracted" in row else ""
+        state = "" if row["met"] else f" (NOT MET, listed in {pending} as {STARTUP_KEY})" if "pending" in row \
+            else " (NOT MET)"
+        print(f"finsizer compare: sc_cmfb common-mode error at {row['corner']} after the start-up clocks"
+              f"{schematic}{extracted} against {row['limit']:g} mV{state}")
+    if failure is not None:
+        raise failure
+    return clocks, startup

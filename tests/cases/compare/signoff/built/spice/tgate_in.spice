@@ -1,0 +1,1 @@
+* tgate_in, input of the sign-off report case
