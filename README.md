@@ -19,12 +19,16 @@ whole integrator follows, as signoff/pending lists.
 ## Set-up
 
 On a machine with ngspice, xschem, Magic, Netgen, KLayout, the sky130A kit
-under `$PDK_ROOT` and Python 3.11, two commands build and test everything:
+under `$PDK_ROOT` and Python 3.11, three commands build, sign off and test
+everything, in this order:
 
     make          # virtual environment, tables, sizing, netlists and layouts
+    make signoff  # the sign-off, whose extracted figures finsizer compare reads
     make test     # the tests, after the agreement run of finsizer compare
 
-`make signoff` runs the sign-off. The steps can also be run one by one:
+`make test` fails when the sign-off report is missing or older than the
+build. `make compare-corners` runs the comparisons that are only reported
+(section "Agreement runs"). The steps can also be run one by one:
 
 | command | result |
 |---|---|
@@ -32,7 +36,8 @@ under `$PDK_ROOT` and Python 3.11, two commands build and test everything:
 | `finsizer size designs/first_integrator.toml` | build/sizing/first_integrator.json; a target out of reach keeps the nearest size, is listed under "misses" and printed, and `--strict` makes it fail |
 | `finsizer netlist` | build/spice/CELL.spice from xschem/CELL.sch with the sizes filled in |
 | `finsizer layout` | build/gds/CELL.gds |
-| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr and the real-reference bench at every corner, on the schematic; build/compare/ota.md, the OTA's predictions against its benches; build/compare/clocking.md, T_settle of the clock generator against equation 14 and the start-up of sc_cmfb at every corner |
+| `finsizer compare --extracted` | build/compare/ron.md, the predicted on-resistance against ngspice; build/compare/branch.md, the predicted SFDR of the sampling branch against sampler_sfdr at tt and ss_cold and the real-reference bench at every corner, on the schematic, with the extracted SFDR of every corner; build/compare/ota.md, the OTA's predictions against its benches at tt; build/compare/clocking.md, T_settle of the clock generator against equation 14 and the start-up of sc_cmfb at every corner; the stamp build/compare/.done once every comparison has passed |
+| `finsizer compare --corners` | the same reports under build/compare/corners/ for the OTA at ss_hot, ss_cold and ff_cold, sampler_sfdr at ss_hot and ff_cold, and the extracted sc_cmfb at every corner, all reported and none banded |
 
 ## Device tables
 
@@ -94,9 +99,10 @@ benches/sampler_fft.py, which refuses a run without exactly 64 samples after
 the lead-in, with a NaN, or with a fundamental more than 1 dB from Cs times
 the tone.
 
-The sign-off runs the sfdr row only on its ten mismatch samples at tt, so
-`finsizer compare --extracted` holds the extracted branch to the row's
-70 dB at every corner, and signoff/pending names the gap.
+The sign-off's row sfdr_corners holds the extracted branch to 70 dB at every
+corner with nominal devices, and the rows sfdr and sfdr_cold_mismatch hold it
+under mismatch at tt and ss_cold. `finsizer compare --extracted` reports the
+extracted SFDR of every corner beside the schematic, and the least of them.
 
 The planted fault tests/faults/inverted_mobility_ratio.patch inverts
 equation 11 in a copy of the project, whose `make layouts` re-sizes and
@@ -154,8 +160,45 @@ corner. The command bench cmfb_startup (benches/cmfb_startup.py) starts the
 integrator with sc_cmfb from both rails and prints the output common-mode
 error after 32 clocks. `finsizer compare --extracted` holds T_settle against
 equation 14 within 10 % at every corner and the start-up error to 5 mV
-(build/compare/clocking.md); the second is not met and stands in
-signoff/pending.
+(build/compare/clocking.md). The second is not met, and compare fails unless
+signoff/pending holds the row finsizer:cell:sc_cmfb:startup. The sign-off
+does not run cmfb_startup, so the extracted start-up is run by
+`make compare-corners`.
+
+## Agreement runs
+
+`finsizer compare --extracted` (the target `compare` of `make test`) runs on
+the schematic what a band holds at tt and what a check that can fail needs
+at the other corners. It simulates no extracted netlist. The extracted
+figures are read from the sign-off run of the same build in
+build/signoff/first_integrator (report.json, spec/values.csv and the logs of
+the nominal runs), and compare fails where that report is missing, garbled
+or older than the build, or names other netlists or layouts than the built
+ones. The runs are listed in the table below.
+
+| bench | corners on the schematic | extracted figures from the sign-off |
+|---|---|---|
+| tgate_ron | every corner | every corner |
+| sampler_sfdr | tt and ss_cold | sfdr_db of the row sfdr_corners at every corner |
+| sampler_ref | every corner | none |
+| ota_dc, ota_ac, ota_slew, ota_noise, ota_settle, ota_bode | tt | the worst corner of each OTA row |
+| clock_gen | every corner | every corner |
+| cmfb_startup | every corner | none (run by `make compare-corners`) |
+
+A run that crashed, was voided by an error line or printed no figure fails
+compare, with the bench, the corner and the log. A run that ota_settle
+refuses with its own reason (a line `ota_settle: ...` and no fractions.txt)
+is reported as refused and does not fail. The stamp build/compare/.done is
+written last, after every comparison has passed, so that a failed run leaves
+nothing for make to take as up to date.
+
+`make compare-corners` (`finsizer compare --corners`) reports the OTA at
+ss_hot, ss_cold and ff_cold, sampler_sfdr at ss_hot and ff_cold and the
+extracted sc_cmfb at every corner under build/compare/corners/. It is not
+part of CI, and its runs are the only source of these figures.
+
+`--jobs N` sets how many signoff sim runs go at a time (default: the cores),
+each with one ngspice. `make test JOBS=2` passes it on.
 
 ## Sign-off
 
@@ -180,10 +223,11 @@ These test cases fail and stay in the suite as expected failures.
 | tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 8.7 dB above sampler_sfdr on the schematic in the compare runs of 2026-12-22 and 2026-12-23 (6.4 dB on an earlier sizing with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
 | tests/test_tables.py::test_table_at_ss_cold_against_a_multi_finger_device, four cases | at ss the kit shifts VTH with the total W and W L, not with W/nf, so a table of one finger differs from the drawn device: nfet 1.3 um in saturation (id 3.4 % low), pfet 4.0 um in saturation (id 2.4 % low), pfet 1.3 um in triode (id 1.2 % low) and in saturation (id 6.6 % low), against 1 % |
 | tests/test_modulator.py::test_falling_gain_costs_more_than_flat and test_falling_gain_meets_the_plan | with the input error taken as the integral of 1/A over the step, the falling gain curve of the plan gives SNDR 90.3 dB and HD3 100.2 dB, against 90.2 dB and 100.7 dB of the ideal loop and the 75 dB and 81 dB of "finsizer architecture", section 3.5 |
+| tests/test_compare.py::test_no_import_circle_in_the_benches | benches/clock_gen.py imports its helpers from benches/sampler_sfdr.py, which imports clock_gen for the clock phases of its corner |
 | tests/test_compare.py::test_ota_figure_within_the_band[slew_vus] | ota_slew on the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %, band 20 %); the pair is only partly steered in the bench (doc/fc_ota.rst, section 7) |
 | tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic refuses its run at tt, because 10 of the 42 points still move by more than 1e-5 of their step over the last 10 ns of F2, so no figure is held against the 0.167 predicted (doc/fc_ota.rst, section 6.2) |
 | tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic refuses its run at tt for the same reason, so no loop SFDR is held against the 51.6 dB predicted |
-| tests/test_compare.py::test_cmfb_start_up_within_the_limit_at_every_corner | the output common mode with sc_cmfb stays 21.6 mV (ff_cold) to 121.2 mV (ss_cold) off vcm after 32 clocks on the schematic and 26.8 mV to 139.6 mV on the extracted cell, against 5 mV; the replica's offset and a shift between F1 and F2 remain after three attempts (doc/sc_cmfb.rst, section 6) |
+| tests/test_compare.py::test_cmfb_start_up_within_the_limit_at_every_corner | the output common mode with sc_cmfb stays 21.6 mV (ff_cold) to 121.2 mV (ss_cold) off vcm after 32 clocks on the schematic and 26.8 mV to 139.6 mV on the extracted cell (doc/sc_cmfb.rst, section 5; the extracted cell is now run by `make compare-corners`), against 5 mV; the replica's offset and a shift between F1 and F2 remain after three attempts (doc/sc_cmfb.rst, section 6) |
 
 ## Layout of the repository
 
