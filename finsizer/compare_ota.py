@@ -279,7 +279,9 @@ def ota_extracted(report, path, limits=LIMITS):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise FinsizerError(f"{path}: figure spec.{row} = {value!r} is not a finite number")
         where = re.search(r"\) at (.+?)(?:; |$)", texts[row])
-        found[figure] = {"row": row, "value": float(value), "where": where[1] if where else ""}
+        if not where:
+            raise FinsizerError(f"{path}: the text of row {row} names no corner: {texts[row]!r}")
+        found[figure] = {"row": row, "value": float(value), "where": where[1]}
     return found
 
 

@@ -46,6 +46,9 @@ def read_runs(folders):
             if not math.isfinite(ohm) or ohm <= 0:
                 raise FinsizerError(f"{log}: ron_{kind}_{millivolts} = {value!r} is not a positive resistance")
             found[CELLS[kind]][corner][int(millivolts)] = ohm
+        for kind, cell in CELLS.items():
+            if not found[cell][corner]:
+                raise FinsizerError(f"{log}: no figure ron_{kind}_*")
     return found
 
 

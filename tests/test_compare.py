@@ -154,6 +154,15 @@ def test_failed_run_fails(tmp_path):
         compare_ron.read_runs({"tt": folder})
 
 
+def test_run_without_the_figures_of_a_gate_fails(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    text = (CASES / "runs/tt/run.log").read_text()
+    (folder / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("ron_ref")))
+    with pytest.raises(FinsizerError, match="tt/run.log: no figure ron_ref_"):
+        compare_ron.read_runs({"tt": folder})
+
+
 def test_missing_point_fails():
     runs = compare_ron.read_runs(CASES / "runs")
     with pytest.raises(FinsizerError, match="tgate_in at tt, 0.75 V"):
@@ -751,6 +760,15 @@ def test_report_without_an_ota_row_fails():
     path = CASES / "ota_report/report.json"
     with pytest.raises(FinsizerError, match="ota_report/report.json: no item or stretch note of row phase_margin"):
         compare_ota.ota_extracted(json.loads(path.read_text()), path)
+
+
+def test_report_text_without_a_corner_fails():
+    path = SIGNOFF / "report.json"
+    report = json.loads(path.read_text())
+    item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "gbw")
+    item["text"] = "177.229 MHz (at least 150); 4 values from 177.23 to 249.43"
+    with pytest.raises(FinsizerError, match="report.json: the text of row gbw names no corner"):
+        compare_ota.ota_extracted(report, path)
 
 
 def test_garbled_report_figure_fails(tmp_path):
