@@ -112,7 +112,7 @@ def main(arguments):
     root = out / RUNS
     signoff = SignOff() if arguments.extracted else None
     sims = corner_runs(corners) if arguments.corners else held_runs(corners, root)
-    folders, seconds = run_sims(sims, root, arguments.jobs or default_jobs())
+    folders, seconds = run_sims(sims, root, default_jobs() if arguments.jobs is None else arguments.jobs)
 
     # every step runs, and its failure is told at the end
     if arguments.corners:

@@ -92,13 +92,14 @@ def run_sim(sim, root):
 def run_sims(sims, root, jobs):
     """Every sim, jobs at a time in the order given; returns {sim: folder} and {sim name: seconds}."""
 
+    if jobs < 1:
+        raise FinsizerError(f"--jobs {jobs}: at least one run must be allowed at a time")
+
     def timed(sim):
         start = time.monotonic()
         folder = run_sim(sim, root)
         return folder, time.monotonic() - start
 
-    if jobs < 1:
-        raise FinsizerError(f"--jobs {jobs}: at least one run must be allowed at a time")
     with ThreadPoolExecutor(jobs) as pool:
         done = list(pool.map(timed, sims))
     folders = {sim: folder for sim, (folder, _) in zip(sims, done)}

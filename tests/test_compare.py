@@ -1155,6 +1155,24 @@ def test_a_run_without_the_extracted_figures_writes_no_stamp(tmp_path, monkeypat
     assert not (tmp_path / "build/compare/.done").exists()
 
 
+@pytest.mark.parametrize("jobs, fails", [(0, True), (1, False)])
+def test_jobs_just_past_and_at_the_least(tmp_path, jobs, fails):
+    if fails:
+        with pytest.raises(FinsizerError, match="--jobs 0: at least one run"):
+            compare_common.run_sims([compare_common.Sim("tgate_ron", "tt")], tmp_path, jobs)
+    else:
+        assert compare_common.run_sims([], tmp_path, jobs) == ({}, {})
+
+
+def test_jobs_0_is_not_taken_for_the_default(tmp_path, monkeypatch):
+    stub_compare(monkeypatch)
+    asked = []
+    monkeypatch.setattr(compare, "run_sims", lambda sims, root, jobs: asked.append(jobs) or ({}, {}))
+    compare.main(compare_arguments(tmp_path / "build/compare", jobs=0))
+    compare.main(compare_arguments(tmp_path / "build/compare", jobs=None))
+    assert asked == [0, compare_common.default_jobs()]
+
+
 def test_choice_of_runs():
     corners = ("tt", "ss_hot", "ss_cold", "ff_cold")
     held = {(sim.bench, sim.corner, sim.schematic) for sim in compare.held_runs(corners, Path("build/compare/runs"))}
