@@ -116,9 +116,6 @@ def test_cell_modules_import_only_the_common_module():
             assert "finsizer.compare_common" not in imported
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: benches/clock_gen.py imports its helpers from benches/sampler_sfdr.py, "
-                          "which imports clock_gen for the clock phases of its corner")
 def test_no_import_circle_in_the_benches():
     assert circles(import_edges(module_names("benches", ""))) == []
 

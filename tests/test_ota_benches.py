@@ -327,7 +327,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", f"{binary.parent}:{os.environ['PATH']}")
     environment(tmp_path, monkeypatch, STAND_IN)
     assert bench.main(["--branch", str(BRANCH)]) == 1
-    assert "ota_settle.err: ngspice reported 'doAnalyses: TRAN:  Timestep too small" in capsys.readouterr().err
+    assert "ota_settle_0.err: ngspice reported 'doAnalyses: TRAN:  Timestep too small" in capsys.readouterr().err
 
 
 def test_missing_branch_netlist_fails(tmp_path, monkeypatch, capsys):

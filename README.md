@@ -223,7 +223,6 @@ These test cases fail and stay in the suite as expected failures.
 | tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 8.7 dB above sampler_sfdr on the schematic in the compare runs of 2026-12-22 and 2026-12-23 (6.4 dB on an earlier sizing with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
 | tests/test_tables.py::test_table_at_ss_cold_against_a_multi_finger_device, four cases | at ss the kit shifts VTH with the total W and W L, not with W/nf, so a table of one finger differs from the drawn device: nfet 1.3 um in saturation (id 3.4 % low), pfet 4.0 um in saturation (id 2.4 % low), pfet 1.3 um in triode (id 1.2 % low) and in saturation (id 6.6 % low), against 1 % |
 | tests/test_modulator.py::test_falling_gain_costs_more_than_flat and test_falling_gain_meets_the_plan | with the input error taken as the integral of 1/A over the step, the falling gain curve of the plan gives SNDR 90.3 dB and HD3 100.2 dB, against 90.2 dB and 100.7 dB of the ideal loop and the 75 dB and 81 dB of "finsizer architecture", section 3.5 |
-| tests/test_compare.py::test_no_import_circle_in_the_benches | benches/clock_gen.py imports its helpers from benches/sampler_sfdr.py, which imports clock_gen for the clock phases of its corner |
 | tests/test_compare.py::test_ota_figure_within_the_band[slew_vus] | ota_slew on the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %, band 20 %); the pair is only partly steered in the bench (doc/fc_ota.rst, section 7) |
 | tests/test_compare.py::test_ota_figure_within_the_band[unsettled_largest] | ota_settle on the schematic refuses its run at tt, because 10 of the 42 points still move by more than 1e-5 of their step over the last 10 ns of F2, so no figure is held against the 0.167 predicted (doc/fc_ota.rst, section 6.2) |
 | tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic refuses its run at tt for the same reason, so no loop SFDR is held against the 51.6 dB predicted |
