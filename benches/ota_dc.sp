@@ -8,11 +8,15 @@ ota_dc
 * conditioned; the slope below does not depend on how closely the servo
 * meets its target, because it reads both pins. The gain at
 * an output is the slope of v(outp, outn) against v(inp, inn) at the OTA's
-* pins, from two DC sweeps of the target that start at 0 V and walk outwards
-* in 50 mV steps, each point starting from the one before; a separate
-* operating point at each target did not converge near the rails. The slope
-* is taken over +-50 mV of output, with tolerances that read the 100 uV of
-* input across it at 60 dB to about 1e-2 (0.1 dB).
+* pins, from two DC sweeps of the target from 0 V outwards in 50 mV steps.
+* The slope is taken over +-50 mV of output, with tolerances that read the
+* 100 uV of input across it at 60 dB to about 1e-2 (0.1 dB).
+
+* With ngbehavior=hsa, as the sign-off sets it for the kit, ngspice solves
+* each point of a DC sweep as a new operating point, not from the point
+* before, and most points need gmin stepping. A point that ngspice takes
+* from its transient fallback is not a DC solution, because Cservo holds the
+* servo node over the short transient.
 
 .param vcmi   = 0.45
 .param vcm    = 0.70

@@ -519,16 +519,106 @@ moving at the end of F2 (section 6.3).
      - refused
      - refused
 
-Note that the ota_dc operating point converged only through the transient
-fallback of ngspice in the extracted runs. The noise of the row is
-integrated over 1 kHz to 200 kHz. The prediction counts thermal noise only,
-while the benches include the flicker noise of the kit models.
+Note that ngspice took one point of the ota_dc sweeps at ff_cold from its
+transient fallback, a point that no figure reads (section 5.1). The noise of
+the row is integrated over 1 kHz to 200 kHz. The prediction counts thermal
+noise only, while the benches include the flicker noise of the kit models.
 
 The Bode plot of the schematic at tt (benches/ota_bode.sp through
 ``finsizer compare``) is shown below with the predicted GBW.
 
 .. image:: fc_ota_bode.png
    :width: 90%
+
+5.1 Operating points of ota_dc
+------------------------------
+
+ota_dc reads the gain from two DC sweeps of the servo target, from 0 V to
++1.05 V and from 0 V to -1.05 V in 50 mV steps. The sign-off runs ngspice
+with ngbehavior=hsa, and in that mode ngspice solves each point of a DC
+sweep as a new operating point, not from the point before. In a deck of two
+diodes and a resistor, a sweep of a source that is not connected to them
+took 6 iterations at each point with hsa, and 2 at each point after the
+first without it. Newton iteration alone does not converge at most points of
+ota_dc, and ngspice reaches them through gmin stepping.
+
+The next table gives, for the extracted OTA, the operating points at which
+Newton iteration alone did not converge, out of the 44 sweep points and the
+operating point at 0 V. At ff_cold one of them ended in the transient
+fallback. The runs are ``signoff sim signoff/first_integrator.toml ota_dc
+--samples 0`` of 2026-12-23 at each corner, on the design of section 5. The
+time is that of ngspice alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - corner
+     - points that needed gmin stepping
+     - points from the transient fallback
+     - ngspice time (s)
+   * - tt
+     - 45
+     - 0
+     - 107
+   * - ss_hot
+     - 45
+     - 0
+     - 101
+   * - ss_cold
+     - 42
+     - 0
+     - 137
+   * - ff_cold
+     - 44
+     - 1
+     - 156
+
+Two parts of the circuit keep Newton iteration alone from converging. The
+first is the cascode bias of the cell, in which the gate of MPB1 is taken
+from the drain of its cascode MPB1C at vbp, and MPB1 runs at about 0.2 V of
+source-drain voltage (MPB2 and MPB2C at vbs are built alike). On the
+schematic at ff_cold, MPB1 and MPB1C alone with a 10 uA sink and a fixed
+vbpc converged directly for vbpc up to 0.60 V and needed gmin stepping from
+0.65 V to 0.76 V, the level of vbpc in the cell. The bias network alone
+converged directly without MB4, which leaves vbpc undriven. The second part
+is the pair of ideal loops of the bench, the servo and Bcm. With a .nodeset
+at the eight bias nodes (vbp, tail_ref, vbs, src_ref, vbpc, vbnc, cmfb_bias
+and iref), the OTA with fixed inputs and a fixed vcmfb converged directly at
+all points, and closing either loop brought gmin stepping back at most
+points. The tolerances are not the cause, because the default tolerances of
+ngspice and an iteration limit (itl1) of 2000 still needed gmin stepping at
+all points of the rising sweep of the schematic at ff_cold.
+
+In the extracted run at ff_cold, the rising point at +1.00 V failed dynamic
+gmin stepping, true gmin stepping and source stepping, and ngspice took it
+from its transient fallback. That point is not a DC solution. Cservo
+(159 kF, with a time constant of 1.6e8 s with Rservo) holds the servo node
+over the short transient, and the point has a differential output of 1.347 V
+for the target of 1.00 V, a differential input of 2.405 V and a supply
+current of 1.319 mA, against 1.109 mA at 0 V. No figure reads it, because
+the gain at +1.0 V is taken from the points at +0.95 V and +1.05 V. A copy
+of the deck that swept from +0.90 V to +1.05 V converged at +1.00 V through
+gmin stepping (0.999997 V of output for 3.099 mV of input), and its gain at
++1.0 V is 32.49 dB, as in the sign-off run. These runs were copies of the
+sign-off deck on the extracted netlist at ff_cold, run with ngspice 45 on
+2026-12-23.
+
+The bench holds no .nodeset. Copies of the deck with a .nodeset at 17 nodes
+(the eight bias nodes, tail, ma, mb, fn, fp, sn, sp, vcmfb and the servo
+node), taken from the operating point of the same corner, converged directly
+at all points of the four corners in 12 s to 20 s, and the figures stayed
+within 0.0001 dB of the runs of the table above. Values from another corner
+made convergence worse, because with those of tt the rising sweep of the
+schematic needed gmin stepping at all points at ff_cold and ss_cold and fell
+back to the transient at one point of each. Values taken at run time would
+need alterparam and reset, and reset stops ngspice with a fatal error on the
+model files of the kit.
+
+In the sign-off run of 2026-12-23, the operating points of ota_ac, ota_noise
+and ota_slew needed gmin stepping at each corner as well, and ota_ac and
+ota_noise at ff_cold converged through true gmin stepping after dynamic gmin
+stepping had failed. None of them came from the transient fallback.
 
 6. Integrating phase in the loop
 ================================
