@@ -26,6 +26,11 @@ SIGNALS     = ("clk", "d", *PHASES)
 WAVES       = "phases.txt"
 STEPS       = 400          # time steps in one period
 
+# The short form, which the sign-off runs, takes 100 steps a period. On the
+# extracted generator at tt its gaps, delays, edges and T_settle stayed within
+# 0.3 ps of the full form's 400, in three quarters of the time.
+FORMS       = {"full": STEPS, "short": 100}
+
 # The bit of each period: equal neighbours make d change just before the
 # capturing edge as well as just after it.
 BITS        = (1, 1, 0, 0, 1)
@@ -90,11 +95,11 @@ def control(path):
             ".end"]
 
 
-def compose(header, netlist, loads, settings, bits):
+def compose(header, netlist, loads, settings, bits, steps=STEPS):
     lines = DECK.read_text().splitlines()
     periods = len(bits) + 1
     values = {"period": settings["period"], "clk_edge": settings["clk_edge"], "route": settings["route"],
-              "tstop": periods * settings["period"], "tstep": settings["period"] / STEPS}
+              "tstop": periods * settings["period"], "tstep": settings["period"] / steps}
     params = [f".param {name} = {value!r}" for name, value in values.items()]
     params.append(f".csparam tstop_m = {values['tstop']!r}")
     body = [line.replace("{period}", repr(settings["period"])) for line in control(WAVES)]
@@ -280,9 +285,9 @@ def simulated_timing(folder, header, corner, loads=LOADS, sizing=SIZING, generat
 # Command
 # ---------------------------------------------------------------------------
 
-def run(folder, header, netlist, corner, loads=LOADS, sizing=SIZING, bits=BITS):
+def run(folder, header, netlist, corner, loads=LOADS, sizing=SIZING, bits=BITS, form="full"):
     settings = read_sizing(sizing, corner)
-    text = simulate(folder, "clock_gen", compose(header, netlist, loads, settings, bits))
+    text = simulate(folder, "clock_gen", compose(header, netlist, loads, settings, bits, FORMS[form]))
     current = [value for _, _, value in printed(text, folder / "clock_gen.log", {"idd_ua"})]
     if len(current) != 1:
         raise BenchError(f"{folder / 'clock_gen.log'}: {len(current)} lines 'idd_ua = number', not one")
@@ -297,10 +302,14 @@ def run(folder, header, netlist, corner, loads=LOADS, sizing=SIZING, bits=BITS):
 
 
 def main(arguments):
-    argparse.ArgumentParser(prog="clock_gen.py", description="The clock generator's bench.").parse_args(arguments)
+    parser = argparse.ArgumentParser(prog="clock_gen.py", description="The clock generator's bench.")
+    parser.add_argument("--form", choices=sorted(FORMS), default="full",
+                        help="time steps a period: the full form 400, the short form that the sign-off runs 100")
+    options = parser.parse_args(arguments)
     try:
         folder = run_folder(ENVIRONMENT)
-        lines = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"])
+        lines = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+                    form=options.form)
         print("\n".join(lines))
         return 0
     except BenchError as error:

@@ -12,11 +12,12 @@ ota_dc
 * The slope is taken over +-50 mV of output, with tolerances that read the
 * 100 uV of input across it at 60 dB to about 1e-2 (0.1 dB).
 
-* With ngbehavior=hsa, as the sign-off sets it for the kit, ngspice solves
-* each point of a DC sweep as a new operating point, not from the point
-* before, and most points need gmin stepping. A point that ngspice takes
-* from its transient fallback is not a DC solution, because Cservo holds the
-* servo node over the short transient.
+* With ngbehavior=hsa, as the sign-off sets it for the kit, most points of
+* the sweeps reach their DC solution only through gmin stepping. With the
+* default limit of 50 iterations (itl2), one point at ff_cold failed gmin
+* and source stepping and came from the transient fallback, which is not a DC
+* solution because Cservo holds the servo node over the short transient.
+* itl2 = 200 takes that point through gmin stepping as well.
 
 .param vcmi   = 0.45
 .param vcm    = 0.70
@@ -46,7 +47,7 @@ Xota inp inn outp outn vcmfb cmfb_bias iref vdd vss fc_ota
 Clp  outp 0 2p
 Cln  outn 0 2p
 
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15 itl2=200
 
 .control
 * Vectors made before the first analysis are seen from every plot.

@@ -535,44 +535,57 @@ The Bode plot of the schematic at tt (benches/ota_bode.sp through
 
 ota_dc reads the gain from two DC sweeps of the servo target, from 0 V to
 +1.05 V and from 0 V to -1.05 V in 50 mV steps. The sign-off runs ngspice
-with ngbehavior=hsa, and in that mode ngspice solves each point of a DC
-sweep as a new operating point, not from the point before. In a deck of two
-diodes and a resistor, a sweep of a source that is not connected to them
-took 6 iterations at each point with hsa, and 2 at each point after the
-first without it. Newton iteration alone does not converge at most points of
-ota_dc, and ngspice reaches them through gmin stepping.
+with ngbehavior=hsa. In a deck of two diodes and a resistor, a sweep of a
+source that is not connected to them took 6 iterations at each point with
+hsa, and 2 at each point after the first without it, so in that mode a sweep
+point gains little from the point before. Newton iteration alone does not
+converge at most points of ota_dc, and ngspice reaches them through gmin
+stepping.
 
 The next table gives, for the extracted OTA, the operating points at which
 Newton iteration alone did not converge, out of the 44 sweep points and the
-operating point at 0 V. At ff_cold one of them ended in the transient
-fallback. The runs are ``signoff sim signoff/first_integrator.toml ota_dc
---samples 0`` of 2026-12-23 at each corner, on the design of section 5. The
-time is that of ngspice alone.
+operating point at 0 V, and those that ngspice took from its transient
+fallback. The runs before the change are ``signoff sim
+signoff/first_integrator.toml ota_dc --samples 0`` of 2026-12-23 at each
+corner with the default iteration limit of a sweep point (itl2 = 50). The
+runs after it are the same command on the same design with itl2 = 200, the
+setting of the bench. Every printed figure of the two sets of runs is the
+same to the last digit. The time is that of ngspice alone, on a loaded
+machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 30 24
+   :widths: 16 21 21 21 21
 
    * - corner
-     - points that needed gmin stepping
-     - points from the transient fallback
-     - ngspice time (s)
+     - gmin stepping, itl2 = 50
+     - transient fallback, itl2 = 50
+     - gmin stepping, itl2 = 200
+     - transient fallback, itl2 = 200
    * - tt
      - 45
      - 0
-     - 107
+     - 45
+     - 0
    * - ss_hot
      - 45
      - 0
-     - 101
+     - 45
+     - 0
    * - ss_cold
      - 42
      - 0
-     - 137
+     - 42
+     - 0
    * - ff_cold
      - 44
      - 1
-     - 156
+     - 44
+     - 0
+
+Gmin stepping ends in a DC solution of the circuit with gmin removed, so
+every point that a figure reads is an operating point of the OTA and its
+bench. Each run took 101 s to 195 s of ngspice time.
 
 Two parts of the circuit keep Newton iteration alone from converging. The
 first is the cascode bias of the cell, in which the gate of MPB1 is taken
@@ -590,9 +603,9 @@ points. The tolerances are not the cause, because the default tolerances of
 ngspice and an iteration limit (itl1) of 2000 still needed gmin stepping at
 all points of the rising sweep of the schematic at ff_cold.
 
-In the extracted run at ff_cold, the rising point at +1.00 V failed dynamic
-gmin stepping, true gmin stepping and source stepping, and ngspice took it
-from its transient fallback. That point is not a DC solution. Cservo
+With itl2 = 50, the rising point at +1.00 V of the extracted run at ff_cold
+failed dynamic gmin stepping, true gmin stepping and source stepping, and
+ngspice took it from its transient fallback. That point is not a DC solution. Cservo
 (159 kF, with a time constant of 1.6e8 s with Rservo) holds the servo node
 over the short transient, and the point has a differential output of 1.347 V
 for the target of 1.00 V, a differential input of 2.405 V and a supply

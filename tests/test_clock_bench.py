@@ -372,6 +372,18 @@ def test_bad_sizing_fails(tmp_path, old, new, corner, message):
         bench.read_sizing(path, corner)
 
 
+@pytest.mark.parametrize("form, steps", [("full", 400), ("short", 100)])
+def test_steps_of_each_form(form, steps):
+    deck = bench.compose(HEADER, HEADER, [HEADER], SETTINGS, BITS, bench.FORMS[form]).splitlines()
+    params = {line.split()[1]: float(line.split()[3]) for line in deck if line.startswith(".param")}
+    assert params["tstep"] == pytest.approx(15.625e-9 / steps, rel=1e-12)
+
+
+def test_unknown_form_fails():
+    with pytest.raises(SystemExit):
+        bench.main(["--form", "medium"])
+
+
 def test_supply_of_the_header(tmp_path):
     assert bench.supply(HEADER) == 1.5
     path = tmp_path / "header.spice"
