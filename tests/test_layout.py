@@ -201,3 +201,39 @@ def test_tapped_area_just_past_the_latchup_limit_fails():
     layout.check_latchup("cell", db.Box(0, 0, side, side + 10000))
     with pytest.raises(FinsizerError, match="cell: a tapped area of 28.01 x 38.01 um"):
         layout.check_latchup("cell", db.Box(0, 0, side + 10, side + 10010))
+
+
+# ---------------------------------------------------------------------------
+# Cells drawn again only where their sizing changed
+# ---------------------------------------------------------------------------
+
+def test_only_the_changed_cell_is_drawn_again(tmp_path, capsys):
+    data = example()
+    out = tmp_path / "gds"
+    assert command(["layout", "--sizing", str(written(tmp_path, data)), "--out", str(out)]) == 0
+    drawn = {cell: (out / f"{cell}.gds").stat().st_mtime_ns for cell in layout.CELLS}
+    capsys.readouterr()
+
+    # the same sizing draws nothing
+    assert command(["layout", "--sizing", str(written(tmp_path, data)), "--out", str(out)]) == 0
+    said = capsys.readouterr().out
+    assert all(f"{out / cell}.gds unchanged" in said for cell in layout.CELLS)
+
+    # a wider small device of tgate_ref redraws that cell alone
+    data = resized(data, "MNB", w=4.0, nf=4, cell="tgate_ref")
+    assert command(["layout", "--sizing", str(written(tmp_path, data)), "--out", str(out)]) == 0
+    said = capsys.readouterr().out
+    assert f"{out / 'tgate_in'}.gds unchanged" in said and "tgate_ref.gds unchanged" not in said
+    assert (out / "tgate_in.gds").stat().st_mtime_ns == drawn["tgate_in"]
+    assert (out / "tgate_ref.gds").stat().st_mtime_ns != drawn["tgate_ref"]
+
+
+def test_a_cell_without_its_key_is_drawn_again(tmp_path, capsys):
+    data = example()
+    out = tmp_path / "gds"
+    assert command(["layout", "--sizing", str(written(tmp_path, data)), "--out", str(out)]) == 0
+    (out / "tgate_in.key").unlink()
+    capsys.readouterr()
+    assert command(["layout", "--sizing", str(written(tmp_path, data)), "--out", str(out)]) == 0
+    said = capsys.readouterr().out
+    assert "tgate_in.gds unchanged" not in said and "tgate_ref.gds unchanged" in said

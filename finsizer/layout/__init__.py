@@ -2,6 +2,8 @@
 # __init__.py   The layout command
 # ---------------------------------------------------------------------------
 
+import hashlib
+import json
 from pathlib import Path
 
 from finsizer.errors import FinsizerError
@@ -19,6 +21,22 @@ KNOWN  = CELLS + (BRANCH, OTA, CMFB, CLOCK)
 
 __all__ = ["BAND_WIDTH", "BRANCH", "CELLS", "GATE_TRUNK", "KNOWN", "LATCHUP", "OTA", "PORTS", "cell_devices",
            "cell_rows", "check_latchup", "main", "split"]
+
+
+def drawing_key(data, name):
+    """A digest of what the drawing of a cell reads: its sizing entry, those of the gates it holds, and the
+    sources of the layout package."""
+    held = (name, *CELLS) if name == BRANCH else (name,)
+    digest = hashlib.sha256(json.dumps([data["cells"].get(cell) for cell in held], sort_keys=True).encode())
+    for source in sorted(Path(__file__).parent.glob("*.py")) + sorted(Path(__file__).parent.glob("*.tcl")):
+        digest.update(source.name.encode() + source.read_bytes())
+    return digest.hexdigest()
+
+
+def unchanged(out, data, name):
+    """True where the cell's GDS was drawn from the same sizing entries and sources."""
+    gds, key = Path(out) / f"{name}.gds", Path(out) / f"{name}.key"
+    return gds.is_file() and key.is_file() and key.read_text().strip() == drawing_key(data, name)
 
 
 def main(arguments):
@@ -57,7 +75,15 @@ def main(arguments):
             others[module.NAME] = (module, module.plan(path, data))
             wanted.update(others[module.NAME][1].wanted)
 
+    # A planted fault re-sizes a copy of the project; only the cells whose
+    # entries it changed are drawn again.
     out = Path(arguments.out)
+    kept = [name for name in names if unchanged(out, data, name)]
+    for name in kept:
+        print(f"finsizer layout: {out / name}.gds unchanged")
+    names = [name for name in names if name not in kept]
+    if not names:
+        return
     paths = draw_devices(wanted, out.parent / "devices")
     out.mkdir(parents=True, exist_ok=True)
 
@@ -79,6 +105,7 @@ def main(arguments):
                 drawn[cell] = (canvas, pins)
             _, size = sampling_branch.draw(layout, branch, drawn, paths)
         target = out / f"{name}.gds"
+        (out / f"{name}.key").unlink(missing_ok=True)
         layout.write(str(target))
         print(f"finsizer layout: {target} ({size[0]:.2f} x {size[1]:.2f} um)")
 
@@ -90,3 +117,4 @@ def main(arguments):
             dx, dy = (round(value * 1000, 1) + 0.0 for value in (dx, dy))
             print(f"finsizer layout: {found} ({len(placement)} rows of the pair, inn centroid {dx:+.1f}, {dy:+.1f} nm "
                   f"from inp)")
+        (out / f"{name}.key").write_text(drawing_key(data, name) + "\n")
