@@ -13,7 +13,7 @@ REPORT   := build/signoff/first_integrator/report.json
 CELLS    := tgate_in tgate_ref
 JOBS     ?=
 
-.PHONY: all install tables sizing netlists layouts compare compare-corners doc test signoff clean
+.PHONY: all install tables sizing netlists layouts compare compare-corners full-forms doc test signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -81,6 +81,15 @@ compare-corners: build/compare/corners/.done
 
 build/compare/corners/.done: $(COMPARE_INPUTS)
 	$(FINSIZER) compare --corners $(if $(JOBS),--jobs $(JOBS))
+
+# The full forms of the benches whose short forms the sign-off runs, at every
+# corner, outside CI; their figures at the point of each bench are recorded in
+# tests/cases/forms/full_forms.json, which make test holds the sign-off's
+# short forms against. signoff sim exits 1 where a row is missed.
+full-forms: all
+	signoff sim $(CONFIG) sampler_sfdr clock_gen ota_settle -D form=full --samples 0 --out build/signoff/full \
+	    $(if $(JOBS),-j $(JOBS)) || [ $$? -eq 1 ]
+	$(PYTHON) -m finsizer.forms record build/signoff/full/spec
 
 # plots of the datasheets, committed under doc/
 doc: compare

@@ -4,7 +4,11 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -202,9 +206,10 @@ def figure_lines(result, predicted):
 # Phase timing for the benches of the branch
 # ---------------------------------------------------------------------------
 
-GENERATOR  = Path("build/spice/clock_generator.spice")
+GENERATOR   = Path("build/spice/clock_generator.spice")
+PHASE_STORE = Path("build/clock_phases")
 TIMING_BITS = (1, 0, 1, 0)
-HIGH_FIRST = ("f1", "f1d", "f2b", "f2d1b", "f2d2b")     # high when a period starts with F1's fall
+HIGH_FIRST  = ("f1", "f1d", "f2b", "f2d1b", "f2d2b")     # high when a period starts with F1's fall
 
 
 def phase_timing(waves, vdd, settings, bits=TIMING_BITS):
@@ -267,18 +272,45 @@ def clock_sources(timing, period, dac, bit=None):
     return lines
 
 
-def simulated_timing(folder, header, corner, loads=LOADS, sizing=SIZING, generator=GENERATOR):
-    """Phase timing of the generator's schematic at the corner, from a short run in its own folder."""
+def deck_key(deck):
+    """A digest of a deck and of every file that it includes."""
+    digest = hashlib.sha256(deck.encode())
+    for path in re.findall(r'(?m)^\.include "([^"]+)"', deck):
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
+
+
+def simulated_timing(folder, header, corner, loads=LOADS, sizing=SIZING, generator=GENERATOR, store=PHASE_STORE):
+    """Phase timing of the generator's schematic at the corner and sample, from a short run in its own folder.
+
+    The sampling-branch benches of one corner and sample run the same deck, so
+    the first run's timing is kept in store under the digest of the deck and
+    its netlists, and the others read it; a lock makes a second bench wait for
+    the first rather than run the deck again."""
     folder = Path(folder) / "clock_gen"
     folder.mkdir(exist_ok=True)
     settings = read_sizing(sizing, corner)
-    simulate(folder, "clock_gen", compose(header, generator, loads, settings, TIMING_BITS))
-    try:
-        waves = waveforms.read_wrdata(folder / WAVES, [f"v({name})" for name in SIGNALS])
-        waves = {name: waves[f"v({name})"] for name in SIGNALS}
-        return phase_timing(waves, supply(header), settings), settings["period"]
-    except FinsizerError as error:
-        raise BenchError(str(error)) from None
+    deck = compose(header, generator, loads, settings, TIMING_BITS)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / f"{deck_key(deck)}.json"
+    with open(kept.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            data = json.loads(kept.read_text())
+            (folder / "reused.txt").write_text(f"timing read from {kept}, written by the run in {data['folder']}\n")
+            return {name: tuple(value) for name, value in data["timing"].items()}, data["period"]
+        simulate(folder, "clock_gen", deck)
+        try:
+            waves = waveforms.read_wrdata(folder / WAVES, [f"v({name})" for name in SIGNALS])
+            waves = {name: waves[f"v({name})"] for name in SIGNALS}
+            timing = phase_timing(waves, supply(header), settings)
+        except FinsizerError as error:
+            raise BenchError(str(error)) from None
+        partial = kept.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(folder), "timing": timing, "period": settings["period"]}))
+        partial.replace(kept)
+        return timing, settings["period"]
 
 
 # ---------------------------------------------------------------------------

@@ -202,6 +202,16 @@ def fractions(records, path):
     return found
 
 
+def unchecked(records):
+    """Figure lines of the settled fraction of every point before its checks, which the forms are compared on."""
+    lines = []
+    for (start, bit, step), record in records.items():
+        moved = record["v_final"] - record["v_start"]
+        fraction = (record["v_settle"] - record["v_start"]) / moved if moved else math.nan
+        lines.append(f"unchecked_{volts(start)}_{volts(output_step(bit, step))} = {fraction:.8f}")
+    return lines
+
+
 def read_gain(text, path):
     """{output voltage: gain in dB} from the ota_dc run."""
     names = [gain_name(value) for value in GAIN_POINTS]
@@ -264,6 +274,7 @@ def run(folder, header, netlist, branch, sizing, form="full"):
              for k, start in enumerate(STARTS)}
     texts = simulate_all(folder, decks)
     records = read_settle("".join(texts[name] for name in decks), folder / "ota_settle_*.log")
+    print("\n".join(unchecked(records)), flush=True)
     settled = fractions(records, folder / "ota_settle_*.log")
 
     text = simulate(folder, "ota_dc", gain_deck(header, netlist))

@@ -144,6 +144,13 @@ def test_timing_of_the_sizing_result():
     assert parameters == pytest.approx({"delay": 0.3e-9, "edge": 0.15e-9, "tnol": 0.55e-9})
 
 
+def test_unchecked_fractions_of_every_point():
+    # -0.75 V from -0.85 V reaching 0.9 of it, and a point whose output never moved, read before any check
+    records = {(-0.85, 1, 0.75): record(-0.75, fraction=0.9, start=-0.85, drift=0.1),
+               (0.0, 0, 0.1): record(0.0, start=0.0)}
+    assert bench.unchecked(records) == ["unchecked_m0p85_m0p75 = 0.90000000", "unchecked_0p00_p0p10 = nan"]
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('"tt": {', '"typ": {', r"sizing.json: no clock timing of corner tt"),
     ('"t_nol_ns": 0.55', '"t_nol_ns": 0.44', r"t_nol 0.44 ns below delay 0.3 ns plus edge 0.15 ns"),

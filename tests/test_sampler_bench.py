@@ -428,6 +428,39 @@ def test_unknown_form_fails(tmp_path, monkeypatch, capsys):
     assert "invalid choice: 'medium'" in capsys.readouterr().err
 
 
+def test_clock_timing_of_one_deck_is_simulated_once(tmp_path, monkeypatch, capsys):
+    # a second bench at the same corner and sample reads the first one's timing; another sample runs its own
+    code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "sfdr")
+    assert code == 0, output.err
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    first = bench.clock_gen.simulated_timing(tmp_path / "run", header, "tt")
+    again = tmp_path / "again"
+    again.mkdir()
+    assert bench.clock_gen.simulated_timing(again, header, "tt") == first
+    assert (again / "clock_gen/reused.txt").is_file() and not (again / "clock_gen/clock_gen.sp").exists()
+    assert len(list((tmp_path / "build/clock_phases").glob("*.json"))) == 1
+
+    other = tmp_path / "other"
+    other.mkdir()
+    seeded = tmp_path / "seeded.spice"
+    seeded.write_text(header.read_text().replace("seed=3", "seed=4"))
+    bench.clock_gen.simulated_timing(other, seeded, "tt")
+    assert (other / "clock_gen/clock_gen.sp").is_file()
+    assert len(list((tmp_path / "build/clock_phases").glob("*.json"))) == 2
+
+
+def test_clock_timing_follows_the_netlist(tmp_path, monkeypatch, capsys):
+    # the digest covers what the deck includes, so a changed generator runs again
+    code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "sfdr")
+    assert code == 0, output.err
+    generator = tmp_path / "build/spice/clock_generator.spice"
+    generator.write_text(generator.read_text() + "* changed\n")
+    again = tmp_path / "again"
+    again.mkdir()
+    bench.clock_gen.simulated_timing(again, Path(os.environ["SIGNOFF_HEADER"]), "tt")
+    assert (again / "clock_gen/clock_gen.sp").is_file()
+
+
 def test_mismatch_sample_stays_across_both_runs(tmp_path, monkeypatch, capsys):
     # the runner refuses a d = 0 run whose Cs differs from the d = 1 run; mismatch moves Cs off 1.99988 pF
     code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "sfdr", section="tt_mm")
