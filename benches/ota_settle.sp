@@ -3,9 +3,9 @@ ota_settle
 * ota_settle.sp   The OTA in the integrating phase of the integrator
 * ---------------------------------------------------------------------------
 
-* The runner puts the header, the cells, the sampling branch, sc_cmfb and
-* the clock timing (delay, edge, tnol) above this body, and the control
-* section with the points below it.
+* The runner puts the header, the cells, the sampling branch, sc_cmfb, the
+* clock timing (delay, edge, tnol) and the longest step of the bench's form
+* (tmax) above this body, and the control section with the points below it.
 
 .param vcmi    = 0.45
 .param vcm     = 0.70
@@ -21,7 +21,6 @@ ota_settle
 .param tcheck  = 10n
 .param tinit   = 2n
 .param tf1     = 6n
-.param tmax    = 80p
 
 * point: starting differential output, bottom-plate step and DAC bit
 .param start = 0
@@ -98,12 +97,11 @@ Xic  vcmfb cmfb_bias hold vdd bench_switch gon={ginit}
 Bswitch a b I = v(a, b) * ({goff} + {gon} * v(en) / v(vdd))
 .ends
 
-* Steps of at most 20 ps kept the settled fractions of the seven d = 1 steps
-* from +0.85 V within 2 ppm of a run at 10 ps and reltol = 1e-5 (stand-in
-* OTA with the drawn branch, tt), and the 42 points took 60 s. At 50 ps the
-* fractions of all points moved by up to 21 ppm, in half the time. The
-* extracted OTA has a device for every finger, so the bench runs at 80 ps;
-* the fractions of that setting are compared with a 20 ps run in
-* doc/fc_ota.rst.
+* Steps of at most 20 ps (the full form) kept the settled fractions of the
+* seven d = 1 steps from +0.85 V within 2 ppm of a run at 10 ps and
+* reltol = 1e-5 (stand-in OTA with the drawn branch, tt), and the 42 points
+* took 60 s. At 50 ps the fractions of all points moved by up to 21 ppm, in
+* half the time. The extracted OTA has a device for every finger, so the
+* sign-off runs the short form at 80 ps.
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16 method=gear
 .tran {tmax / 10} {tfinal + 0.1n} 0 {tmax}

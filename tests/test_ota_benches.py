@@ -326,6 +326,15 @@ def environment(folder, monkeypatch, netlist):
     monkeypatch.chdir(folder)
 
 
+@pytest.mark.parametrize("form, step", [("full", "2e-11"), ("short", "8e-11")])
+def test_longest_step_of_each_form(form, step):
+    # the deck's body holds no step of its own, so the form's is the one
+    parameters = bench.read_sizing(SIZING) | {"tmax": bench.FORMS[form]}
+    deck = bench.settle_deck(SIZING, SIZING, [SIZING], parameters, (0.85,), 28)
+    assert [line for line in deck.splitlines() if line.startswith(".param tmax")] == [f".param tmax = {step}"]
+    assert "compose starts values 0.85 0" in deck and "let k = 28" in deck and "while i < 1" in deck
+
+
 def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
     binary = tmp_path / "bin/ngspice"
     binary.parent.mkdir()
@@ -378,8 +387,10 @@ def test_settling_of_a_linear_stand_in(tmp_path, monkeypatch, capsys):
     environment(tmp_path, monkeypatch, netlist)
     fake_modulator(tmp_path, monkeypatch, "loop_sfdr_db = 80.1\nloop_sndr_db = 85.2\nloop_peak_v = 0.9\n")
 
-    assert bench.main(["--branch", str(BRANCH), "--branch", str(CMFB)]) == 0, capsys.readouterr().err
+    assert bench.main(["--form", "short", "--branch", str(BRANCH), "--branch", str(CMFB)]) == 0, \
+        capsys.readouterr().err
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert all((tmp_path / f"run/ota_settle_{k}.sp").read_text().count(".param tmax = 8e-11") == 1 for k in range(3))
     expected = 1 - settled_by_hand(1.76e-3, 1000, 6.3e-9 + 0.15e-9)
     for name in ("settled_0p00_m0p75", "settled_0p00_p0p10"):
         assert 1 - figures[name] == pytest.approx(expected, rel=0.03), name

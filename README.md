@@ -97,7 +97,8 @@ benches/sampler_ref.sp) with the corner's clock timing, runs ngspice with one
 thread in the run folder, and hands the charges to the FFT post script
 benches/sampler_fft.py, which refuses a run without exactly 64 samples after
 the lead-in, with a NaN, or with a fundamental more than 1 dB from Cs times
-the tone.
+the tone. sampler_sfdr runs each bit in its own ngspice run, side by side,
+with the DAC phase of the other bit held off.
 
 The sign-off's row sfdr_corners holds the extracted branch to 70 dB at every
 corner with nominal devices, and the rows sfdr and sfdr_cold_mismatch hold it
@@ -105,9 +106,10 @@ under mismatch at tt and ss_cold. `finsizer compare --extracted` reports the
 extracted SFDR of every corner beside the schematic, and the least of them.
 
 The planted fault tests/faults/inverted_mobility_ratio.patch inverts
-equation 11 in a copy of the project, whose `make layouts` re-sizes and
-redraws the branch. The faulted branch still reaches 72 dB at tt, so the
-fault entry names spec:sfdr_cold_mismatch, which it fails by about 6 dB.
+equation 11 in a copy of the project, whose `make layouts` re-sizes the
+design and writes again only the netlists and layouts whose sizes changed.
+The faulted branch still reaches 72 dB at tt and fails at ss_cold, so the
+fault entry names spec:sfdr_corners, the row that holds every corner.
 
 ## Folded-cascode OTA
 
@@ -131,7 +133,7 @@ ideal common-mode loop. ota_settle is a command bench
 the schematic of sc_cmfb over seven step sizes, both
 polarities and three starting outputs, runs the gain curve, and feeds both
 to `python -m finsizer.modulator`, whose loop_sfdr_db the row loop_sfdr
-judges.
+judges. Each starting output runs in its own ngspice run, side by side.
 
 ## Clock generator and CMFB
 
@@ -159,9 +161,10 @@ take their clock phases from a run of the generator's schematic at their
 corner. The command bench cmfb_startup (benches/cmfb_startup.py) starts the
 integrator with sc_cmfb from both rails and prints the output common-mode
 error after 32 clocks. `finsizer compare --extracted` holds T_settle against
-equation 14 within 10 % at every corner and the start-up error to 5 mV
-(build/compare/clocking.md). The second is not met, and compare fails unless
-signoff/pending holds the row finsizer:cell:sc_cmfb:startup. The sign-off
+equation 14 within 10 % at every corner, and compares the start-up error on
+the schematic with 5 mV at every corner (build/compare/clocking.md). The
+start-up error is over 5 mV, and compare fails unless signoff/pending holds
+the row finsizer:cell:sc_cmfb:startup; no sign-off row holds it. The sign-off
 does not run cmfb_startup, so the extracted start-up is run by
 `make compare-corners`.
 
@@ -200,6 +203,33 @@ part of CI, and its runs are the only source of these figures.
 `--jobs N` sets how many signoff sim runs go at a time (default: the cores),
 each with one ngspice. `make test JOBS=2` passes it on.
 
+## Short and full forms
+
+The sign-off runs the short form of three command benches, and
+`make full-forms` runs their full form (`-D form=full` of the [vars] entry
+form in signoff/first_integrator.toml) at every corner outside CI. The forms
+differ only in simulator settings, as the table below gives.
+
+| bench | full form | short form | held at | tolerance |
+|---|---|---|---|---|
+| sampler_sfdr | reltol 3e-4, steps up to the shortest clock edge | reltol 1e-3, steps up to 16 edges | ss_cold | 0.3 dB |
+| clock_gen | 400 steps a period | 100 steps a period | tt | 2 ps, flags equal |
+| ota_settle | steps up to 20 ps | steps up to 80 ps | tt | 2e-4 of each step |
+
+`make full-forms` records the full forms' figures at the point of each bench
+in tests/cases/forms/full_forms.json (written by `python -m finsizer.forms
+record`), and tests/test_forms.py holds the short forms of the sign-off run
+of `make test` against that record within the tolerances above. The short
+form of sampler_sfdr has a numerical floor near 90 dB, so SFDR figures above
+it can read lower than in the full form. ota_settle prints the settled
+fraction of every point before its checks (unchecked_*), on which the forms
+are compared.
+
+The clock phases that sampler_sfdr and sampler_ref take from the
+generator's schematic are simulated once for each corner and sample: the
+first bench keeps them in build/clock_phases under the digest of its deck
+and netlists, and the others read them.
+
 ## Sign-off
 
 The project needs the `signoff` command of the machine. It is the sign-off:
@@ -237,6 +267,6 @@ These test cases fail and stay in the suite as expected failures.
 | xschem/ | schematics and symbols |
 | benches/ | ngspice decks, the runners of the command benches with their shared helpers (runner.py), and the FFT post script |
 | signoff/ | sign-off configuration, the locked limits and pending |
-| tests/ | tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (planted patches) |
+| tests/ | tests, tests/cases (own inputs, and the recorded full forms of the benches), tests/faults (planted patches) |
 | doc/ | datasheets and the review table, with their plots (generated files, drawn by `finsizer compare --extracted` and `make doc`) |
 | .ci/run | the CI script |
