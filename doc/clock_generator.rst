@@ -249,16 +249,31 @@ waveforms with cases just past each limit, on both edges and both senses,
 and with missing or garbled waveforms (tests/test_waveforms.py,
 tests/test_clock_bench.py).
 
+The bench has two forms. The full form takes 400 time steps a period and
+the short form 100. The sign-off runs the short form
+(signoff/first_integrator.toml, [vars] form = "short"), and
+``make full-forms`` runs the full form outside CI. In the runs of both forms
+on the extracted generator at tt that are recorded with commit 8156f58, the
+gaps, delays, edges and T_settle of the short form stayed within 0.3 ps of
+those of the full form. tests/test_forms.py holds the short form of the CI
+sign-off run against the recorded figures of the full form at tt within
+2 ps, with the same order, phase and capture flags.
+
 5. Figures at every corner
 ==========================
 
 The schematic figures are those of ``finsizer compare`` (signoff sim of
 clock_gen on the schematic netlists, 2026-12-23, with the bench of ten
-periods that this commit shortens to six). The extracted figures are those
-of ``signoff sim signoff/first_integrator.toml clock_gen`` on the extracted
-generator with the six-period bench of this commit (2026-12-23). The
-``signoff run`` of the same day with ten periods met every row with the same
-gaps, T_settle, delays and edges, and within 1.2 % of the supply current.
+periods that commit c32fe08 shortens to six). The extracted figures are
+those of ``signoff sim signoff/first_integrator.toml clock_gen`` on the
+extracted generator with the six-period bench of commit c32fe08
+(2026-12-23). The ``signoff run`` of the same day with ten periods met every
+row with the same gaps, T_settle, delays and edges, and within 1.2 % of the
+supply current. A spec-only sign-off run of 2026-12-23 on commit a3760f8
+(same design, six-period bench) gave clock_gap at least 0.175 ns and
+clock_settle at least 7.097 ns, with order, phase and capture at 1 at every
+corner. The run of ``make test`` of 2026-12-23 put T_settle on the schematic
+within +0.8 % to +2.5 % of equation 14 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +389,9 @@ the sampling branch with pulse sources that repeat it (second review, case
 sampler_ref the two alternate. With these clocks the sign-off run of
 2026-12-23 gave the rows sfdr 94.8 dB (least of ten samples at tt) and
 sfdr_cold_mismatch 73.2 dB (least of ten at ss_cold) on the extracted
-branch, and ``finsizer compare --extracted`` 97.7 dB at tt on the extracted
-branch. ota_settle keeps the predicted timing of tt.
+branch. The row sfdr_corners of the spec-only sign-off run of 2026-12-23
+gave 97.7 dB at tt on the extracted branch with nominal devices.
+ota_settle keeps the predicted timing of tt.
 
 7. Layout
 =========
@@ -389,5 +405,10 @@ met3). clk and d are labelled on the left edge. The cell is 141.5 um by
 180.2 um (25508 um2) and passes signoff drc, lvs (136 devices, 14 ports)
 and pex (5085 fF of wiring) in the sign-off run of 2026-12-23 on this
 design.
+
+The picture below is drawn by ``make doc`` with
+finsizer.layout.picture.layout_picture from build/gds/clock_generator.gds.
+It shows every level of the cell hierarchy in the default colours of
+KLayout, zoomed to fit the cell.
 
 .. image:: clock_generator_layout.png

@@ -44,12 +44,15 @@ design review.
      - xschem/tgate_in.sch and xschem/tgate_ref.sch with bulk switches and
        the NMOS in an isolated p-well, tests/test_netlist.py (no bulk tied to
        a or b), and LVS of tgate_in and tgate_ref in ``signoff run``. The
-       real-reference bench sampler_ref (refp = 1.25 V, refn = 0.25 V, d
-       alternating) at every corner: on the schematic through
-       ``finsizer compare`` (peak current of every well junction, under
-       1 uA or the run fails), and on the extracted branch in ``signoff run``
-       (row ref_charge_linearity, well voltages). doc/sampling_branch.rst
-       gives the figures.
+       junctions are checked on the schematic only. The real-reference bench
+       sampler_ref (refp = 1.25 V, refn = 0.25 V, d alternating) runs at
+       every corner on the schematic in ``finsizer compare --extracted`` of
+       ``make test``, which fails when a well junction conducts 1 uA or more
+       forward (doc/sampling_branch.rst, section 8, gives the figures of the
+       run of 22 December 2026). On the extracted branch sampler_ref runs in
+       ``signoff run`` for the row ref_charge_linearity and prints the well
+       voltages, but no row or check reads them, and the junctions of the
+       extracted branch stay open.
      - 1, bench in 2
    * - O2
      - At 1.425 V and an output of 1.0 V the PMOS source and cascode have
@@ -120,9 +123,11 @@ design review.
      - tests/test_sampler_fft.py (a truncated sequence, a NaN, a fundamental
        just outside 1 dB in both senses and a garbled line fail), and the
        planted fault tests/faults/inverted_mobility_ratio.patch in
-       ``signoff run``, which fails spec:sfdr_cold_mismatch with every
-       fundamental checked. spec:sfdr runs only at tt, where the faulted
-       sizing still passes (doc/sampling_branch.rst, section 7).
+       ``signoff run``, whose entry names spec:sfdr_corners, which the
+       faulted branch fails at ss_cold. The runs of the earlier entry
+       (spec:sfdr_cold_mismatch) failed with every fundamental checked.
+       spec:sfdr runs only at tt, where the faulted sizing still passes
+       (doc/sampling_branch.rst, section 7).
      - 2
    * - L3
      - Mismatch ran only at tt. At ss_cold a few mV of VTH mismatch moves the
@@ -154,9 +159,13 @@ design review.
      - The predicted settling residual of the OTA sizing against an ngspice
        integrating-phase bench at ss_hot (OTA part), and the settling row of
        the integrator on the extracted netlist. In step 3 the predicted
-       settled fractions are set against ota_settle on the schematic at
-       every corner by ``finsizer compare`` and judged in the loop by the
-       row loop_sfdr (doc/fc_ota.rst, sections 6 and 7). The row is not met.
+       settled fractions are set against ota_settle on the schematic at tt
+       by ``finsizer compare --extracted`` in ``make test``. At ss_hot,
+       ss_cold and ff_cold the schematic runs only in
+       ``make compare-corners``, outside CI, which reports them. The
+       sign-off runs ota_settle on the extracted OTA at every corner for the
+       row loop_sfdr (doc/fc_ota.rst, sections 6 and 7). ota_settle refuses
+       its runs on both netlists at every corner, and the row is not met.
      - 3 and 5
    * - B2
      - Only falling edges are delayed, and with t_nol = 0.4 ns counted from
@@ -179,11 +188,11 @@ design review.
      - The gates are bulk switched with the NMOS in an isolated p-well, sized
        from sweeps at ss_cold and at sf, -40 C. A clock booster of at most
        1.8 V is the next lever.
-     - The cell structure of R1 in step 1. sampler_sfdr on the extracted
-       branch at ss_cold (``finsizer compare --extracted``) and
-       sfdr_cold_mismatch in ``signoff run``. The gate-width attempt of
-       doc/sampling_branch.rst, section 6, met the row without the clock
-       booster. The sf, -40 C crossing comes with the crossing study.
+     - The cell structure of R1 in step 1. The rows sfdr_corners
+       (sampler_sfdr on the extracted branch with nominal devices at every
+       corner, ss_cold included) and sfdr_cold_mismatch in ``signoff run``.
+       The gate-width attempt of doc/sampling_branch.rst, section 6, met the
+       row without the clock booster. The sf, -40 C crossing comes with the crossing study.
      - 1, SFDR in 2
    * - B4
      - A slew budget that used 2 pF gave 114 V/us and a measured slope of
@@ -398,9 +407,10 @@ the input gate then tracks a step of up to 1 V from a reference instead of
 one of up to 0.25 V from VCM.
 
 sampler_sfdr runs with refp = 1.25 V and refn = 0.25 V, once with d held at
-1 and once with d held at 0, and the sfdr and sfdr_cold_mismatch rows take
-the lower of the two figures. The check of the fundamental applies to both
-runs (benches/sampler_sfdr.sp, benches/sampler_fft.py).
+1 and once with d held at 0, and the rows sfdr_corners, sfdr and
+sfdr_cold_mismatch take the lower of the two figures. The check of the
+fundamental applies to both runs (benches/sampler_sfdr.sp,
+benches/sampler_fft.py).
 
 2.6 Case 4, phase of clk and the DAC bit
 ----------------------------------------
@@ -506,12 +516,15 @@ or run that covers each in step 3. The figures are those of doc/fc_ota.rst.
    * - T3
      - Large steps start on the opposite side of zero, which a bench that
        starts from zero never reaches.
-     - ota_settle measures from starts of -0.85 V, 0 V and +0.85 V at every
-       corner, and the model interpolates in start and step. A model test
-       shows that a start-dependent table changes the SFDR
-       (tests/test_modulator.py). At ss_hot the table is measured but the run
-       is refused (doc/fc_ota.rst, section 6.3).
-     - covered
+     - ota_settle runs starts of -0.85 V, 0 V and +0.85 V at every corner,
+       and the model interpolates in start and step. A model test shows that
+       a start-dependent table changes the SFDR (tests/test_modulator.py).
+       ota_settle refuses its runs at every corner on the extracted OTA in
+       the sign-off run of 2026-12-23, and on the schematic at tt in
+       ``finsizer compare --extracted`` and at the other corners in
+       ``make compare-corners`` of the same day, and no measured table
+       reaches the model (doc/fc_ota.rst, section 6.2).
+     - open (loop_sfdr)
    * - T4
      - The recycling form slews with unequal currents, which moves the
        output common mode.
@@ -520,7 +533,7 @@ or run that covers each in step 3. The figures are those of doc/fc_ota.rst.
        its runs on the drawn OTA (doc/fc_ota.rst, section 6.2), and the
        excursion read from the logs of the extracted runs is 142 mV to
        169 mV. The NMOS control devices can steer I_t/4 on each side.
-     - covered, integrator rows in step 5
+     - open (ota_settle refuses its runs), integrator rows in step 5
    * - T5
      - The peak of the integrator depends on the starting phase of the tone.
      - The tone starts at phase zero, the modulator fails when its state
@@ -534,10 +547,17 @@ or run that covers each in step 3. The figures are those of doc/fc_ota.rst.
 
 Finding B2 of the design review, the cases S4 and S5 of the second review
 and finding T4 of the review of the OTA step are listed in the next table
-with the runs that cover them in step 4. The runs are ``signoff run
-signoff/first_integrator.toml`` and ``finsizer compare --extracted`` of
-2026-12-23 on this commit, and their figures are those of
-doc/clock_generator.rst and doc/sc_cmfb.rst.
+with the runs that cover them in step 4. The figures are those of
+doc/clock_generator.rst and doc/sc_cmfb.rst, from runs of 2026-12-23. The
+``signoff run signoff/first_integrator.toml`` that gave the clock rows ran
+the clock bench of ten periods. The ``signoff sim`` runs of clock_gen on the
+extracted generator ran the six-period bench of commit c32fe08. A spec-only
+sign-off run on commit a3760f8 (same design, six-period bench) met the clock
+rows on the extracted generator at every corner, with clock_gap at least
+0.175 ns, clock_settle at least 7.097 ns, and order, phase and capture at 1.
+The start-up figures of sc_cmfb come from ``finsizer compare --extracted``
+in ``make test`` on the schematic and from ``make compare-corners`` on the
+extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +577,8 @@ doc/clock_generator.rst and doc/sc_cmfb.rst.
        6.3 ns by equation 14 on the simulated edges) are met on the
        extracted generator at every corner. ``finsizer compare`` holds
        T_settle against the prediction of equation 14 within 10 % at every
-       corner on the schematic.
+       corner on the schematic (+0.8 % to +2.5 % in the run of ``make test``
+       of 2026-12-23).
      - met
    * - S4
      - The phase of clk against F1 and F2 was undefined, and a DAC that
@@ -575,9 +596,9 @@ doc/clock_generator.rst and doc/sc_cmfb.rst.
        F2d1 or F2d2 only after F2, in every period) is met on the extracted
        generator at every corner. sampler_sfdr and sampler_ref run with the
        phases of the generator's schematic simulated at their corner and
-       sample, in ``signoff run`` for the rows sfdr, sfdr_cold_mismatch and
-       ref_charge_linearity. The SFDR row of the integrator with its own
-       clocks comes with step 5.
+       sample, in ``signoff run`` for the rows sfdr_corners, sfdr,
+       sfdr_cold_mismatch and ref_charge_linearity. The SFDR row of the
+       integrator with its own clocks comes with step 5.
      - met, integrator row in step 5
    * - T4
      - The unequal slewing of the recycling form moves the output common
@@ -585,9 +606,15 @@ doc/clock_generator.rst and doc/sc_cmfb.rst.
      - ota_settle closes its common-mode loop through the schematic of
        sc_cmfb. It still refuses its runs on the final-value check, so no
        loop SFDR stands (signoff/pending). The excursion read from the
-       refused tt run on the schematic is 152 mV. The start-up of the output
-       common mode from both rails is held to 5 mV by ``finsizer compare
-       --extracted`` at every corner and is not met (21.6 mV to 121.2 mV on
-       the schematic, signoff/pending).
+       refused tt run on the schematic is 152 mV. ``finsizer compare``
+       compares the start-up error of the output common mode from both rails
+       with its limit of 5 mV on the schematic at every corner. Where the
+       limit is missed, compare looks up the row
+       finsizer:cell:sc_cmfb:startup in signoff/pending and fails if the row
+       is absent, and the test
+       test_cmfb_start_up_within_the_limit_at_every_corner lists it as a
+       miss. The start-up is not a sign-off row, so no ``signoff run`` holds
+       it. The run of ``make test`` of 2026-12-23 gave 21.61 mV to
+       121.19 mV on the schematic.
      - open
 

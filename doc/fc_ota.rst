@@ -302,15 +302,19 @@ from the tables.
 ==========================
 
 The figures of the drawn OTA are given at every corner below. The predictions
-come from the sizing of ``make layouts``. The schematic figures come from
-the run of ``finsizer compare --extracted`` of 2026-12-23
-(build/compare/ota.md), which runs ota_dc, ota_ac, ota_slew, ota_noise and
-ota_settle at each corner on the schematic through ``signoff sim``. The extracted figures
-come from ``signoff run signoff/first_integrator.toml`` of 2026-12-23 on the
-same design, with parasitic capacitances extracted by Magic. The plots of
-this datasheet are generated files, drawn by ``finsizer compare
---extracted`` and copied by ``make doc``, and the layout picture is drawn
-by ``make doc`` from build/gds/fc_ota.gds.
+come from the sizing of ``make layouts``. The schematic figures at tt come
+from the run of ``finsizer compare --extracted`` of 2026-12-23
+(build/compare/ota.md), which runs ota_dc, ota_ac, ota_slew, ota_noise,
+ota_settle and the Bode deck on the schematic at tt only, through
+``signoff sim``. The schematic figures at ss_hot, ss_cold and ff_cold come
+from ``make compare-corners`` of 2026-12-23 (``finsizer compare
+--corners``, build/compare/corners/ota.md), which runs the same benches
+except the Bode deck at those corners outside CI and only reports them.
+The extracted figures come from ``signoff run signoff/first_integrator.toml``
+of 2026-12-23 on the same design, with parasitic capacitances extracted by
+Magic. The plots of this datasheet are generated files, drawn by
+``finsizer compare --extracted`` and copied by ``make doc``, and the layout
+picture is drawn by ``make doc`` from build/gds/fc_ota.gds.
 
 The next table gives each figure at each corner. A figure marked refused
 is one that ota_settle refuses to give, because its outputs are still
@@ -653,9 +657,9 @@ ota_dc at eleven outputs from -1.0 V to +1.0 V, and feeds both tables to
 ``python -m finsizer.modulator``, whose loop_sfdr_db the row loop_sfdr
 judges. The common-mode excursion of each step is printed (finding T4).
 
-The transient uses steps of at most 80 ps, because the extracted OTA holds
-a device for each finger. Steps of 20 ps had kept the fractions of a
-stand-in OTA within 2 ppm of a 10 ps run. The deck of the schematic run at
+The transient of the short form uses steps of at most 80 ps, because the
+extracted OTA holds a device for each finger. Steps of 20 ps had kept the
+fractions of a stand-in OTA within 2 ppm of a 10 ps run. The deck of the schematic run at
 tt of ``finsizer compare`` (2026-12-23) was run again with steps of at most
 20 ps. The 42 settled fractions moved by at most 200 ppm (0.91260 at 80 ps
 and 0.91280 at 20 ps for the -0.75 V step from +0.85 V). Fed to the
@@ -666,14 +670,27 @@ read without the final-value check, gave a loop SFDR of 40.589 dB and
 On the extracted OTA each corner of ota_settle took about 1010 s in the
 sign-off run of 2026-12-23.
 
+The bench has two forms. The sign-off runs the short form
+(signoff/first_integrator.toml, [vars] form = "short") with steps of at most
+80 ps, and ``make full-forms`` runs the full form with steps of at most
+20 ps outside CI. In both forms each starting output runs in its own
+ngspice process. In the runs recorded with commit dcfb5a3, one point of the
+extracted OTA at tt read its settled output within 5e-5 of the step of a
+20 ps run. tests/test_forms.py holds the short form of the CI sign-off run
+against the recorded figures of the full form at tt, within 2e-4 on the
+settled fraction of every point as read before the checks of the bench.
+
 6.2 Settled fraction and gain curve
 -----------------------------------
 
-ota_settle refuses its run at every corner, on the schematic and on the
-extracted OTA, because some outputs still move by more than 1e-5 of their
-step over the last 10 ns of F2. The next table gives, for the extracted OTA
-in the sign-off run of 2026-12-23, the points that break the check, the
-largest drift, and the figures read from the same logs without the check.
+ota_settle refuses its run at every corner, because some outputs still move
+by more than 1e-5 of their step over the last 10 ns of F2. It does so on the
+extracted OTA in the sign-off run of 2026-12-23, and on the schematic at tt
+in the run of ``finsizer compare --extracted`` and at ss_hot, ss_cold and
+ff_cold in ``make compare-corners`` of the same day. The next table gives,
+for the extracted OTA in the sign-off run of 2026-12-23, the points that
+break the check, the largest drift, and the figures read from the same logs
+without the check.
 These figures are not held by any row.
 
 .. list-table::
@@ -721,8 +738,12 @@ ota_settle wrote no table of the schematic.
 .. image:: fc_ota_settled.png
    :width: 90%
 
-The gain curves of ota_dc at each corner are plotted below against the
-prediction.
+The gain curves of ota_dc on the schematic are plotted below against the
+prediction. ``finsizer compare --extracted`` now draws tt only, and
+``make compare-corners`` draws ss_hot, ss_cold and ff_cold in
+build/compare/corners/fc_ota_gain.png. The picture below was committed with
+commit dedea50 of 2026-12-23, when ``finsizer compare`` still ran every
+corner, and shows all four.
 
 .. image:: fc_ota_gain.png
    :width: 90%
@@ -749,9 +770,11 @@ fractions above 1 (1.034 at a start of 0 V and steps of +-0.6 V), because
 the outputs overshoot their final value at T_settle.
 
 Read without the final-value check, the schematic fractions of the 60 ns
-runs give 40.6 dB at tt (section 6.1). At ss_hot and ss_cold the modulator
-refuses them, because the output tone lies 1.7 dB below the input tone,
-outside its 1 dB window.
+runs give 40.6 dB at tt (section 6.1). In a run of ``finsizer compare`` of
+2026-12-23 recorded with commit 5fd7190, when compare still ran every
+corner, the modulator refused the schematic fractions at ss_hot and
+ss_cold, because the output tone lay 1.7 dB below the input tone, outside
+its 1 dB window.
 
 With sc_cmfb in place of the CMFB of ideal switches (step 4), the sign-off
 run of 2026-12-23 on the extracted OTA still refuses ota_settle at every
@@ -800,10 +823,11 @@ open in signoff/pending.
 7. Agreement of the sizing with ngspice
 =======================================
 
-``finsizer compare`` holds the predictions of the sizing at tt against the
-schematic within the bands of the next table, and reports the other corners
-beside them (build/compare/ota.md). The figures are those of the run of
-2026-12-23.
+``finsizer compare --extracted`` holds the predictions of the sizing at tt
+against the schematic within the bands of the next table
+(build/compare/ota.md). ``make compare-corners`` reports the other corners
+outside CI (build/compare/corners/ota.md). The figures are those of the run
+of ``finsizer compare --extracted`` of 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -962,8 +986,9 @@ The following levers of the plan have not been built: gain-boosted
 cascodes (for dc_gain), and a class-AB input stage or a different split of
 the current between input and output branches (for loop_sfdr).
 
-To bound what gain boosting can give, the ota_dc deck of the compare run at
-ss_hot (schematic) was run again on its own with the gates of the cascodes
+To bound what gain boosting can give, the ota_dc deck at ss_hot (schematic)
+of a run of ``finsizer compare`` of 2026-12-23, made when compare still ran
+every corner, was run again on its own with the gates of the cascodes
 driven by ideal boosters. Each booster drives the gate of M5N and M5P (or
 M6N and M6P) with its bias less A times the departure of the cascode source
 from its operating point (0.240 V at the folding nodes fn and fp, and

@@ -191,23 +191,62 @@ fall time.
 =======
 
 sampler_sfdr (benches/sampler_sfdr.sp, run by benches/sampler_sfdr.py)
-clocks the branch with bench clocks at the predicted timing of the corner,
+clocks the branch with the phases of the clock generator's schematic
+simulated at its corner and sample (doc/clock_generator.rst, section 6),
 drives a 1 MHz tone of 0.25 V peak on each side around 0.75 V, holds the
 summing nodes at VCMI with ideal sources, and integrates the charge into
 each of them. After 3 lead-in periods the charges of 64 periods give the
-sequence. The deck runs once with d held at 1 and once with d held at 0 in
-one ngspice process, so that a mismatch sample stays the same circuit, and
-measures Cs of the corner on a bench-side pair of MIM units. The post
-script benches/sampler_fft.py takes the 64-point spectrum of the
-differential charge, refuses a run without exactly 64 samples after the
-lead-in, with a NaN, or with a fundamental more than 1 dB from Cs times
-0.5 V, and prints the lower SFDR of the two runs.
+sequence. Each bit (d = 1 and d = 0) runs in a separate ngspice run, the two
+side by side, with the DAC phase of the other bit held off. Each run
+measures Cs of the corner on a bench-side pair of MIM units, and the runner
+refuses a pair whose two values of Cs differ by more than 1e-9 of Cs,
+because the two runs must be the same mismatch sample. The post script
+benches/sampler_fft.py takes the 64-point spectrum of the differential
+charge, refuses a run without exactly 64 samples after the lead-in, with a
+NaN, or with a fundamental more than 1 dB from Cs times 0.5 V, and prints
+the lower SFDR of the two runs.
+
+The bench has two forms, which differ only in the simulator settings. Both
+integrate by the trapezoidal rule. The full form runs at reltol = 3e-4 with
+steps no longer than the shortest simulated clock edge. The short form runs
+at reltol = 1e-3 with steps of up to 16 such edges. The sign-off runs the
+short form (signoff/first_integrator.toml, [vars] form = "short"), and
+``make full-forms`` runs the full form outside CI. The next table compares
+the two forms on the extracted branch in runs of 2026-12-23, and on the
+linear stand-in branch of tests/test_sampler_bench.py at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - run
+     - short form (dB)
+     - full form (dB)
+   * - extracted branch, ss_cold
+     - 73.379
+     - 73.350
+   * - extracted branch, tt
+     - 97.8
+     - 97.7
+   * - linear stand-in branch, tt
+     - 108.5
+     - above 130
+
+The numerical floor of the short form lies near 90 dB, so a figure above it
+can read lower in the short form than in the full form. tests/test_forms.py
+holds the short form of the CI sign-off run against the recorded figures of
+the full form at ss_cold within 0.3 dB.
 
 The next table gives the SFDR at each corner as predicted by the tracking
 model, simulated on the schematic, and simulated on the extracted branch.
-All figures come from the run of ``make test`` on 22 December 2026 on the
-code of commit 8b3815c (``finsizer compare --extracted``, report
-build/compare/branch.md).
+The schematic figures at tt and ss_cold come from ``finsizer compare
+--extracted`` in the run of ``make test`` of 2026-12-23 (report
+build/compare/branch.md). The schematic figures at ss_hot and ff_cold come
+from ``make compare-corners`` of 2026-12-23 (``finsizer compare
+--corners``, report build/compare/corners/branch.md), which runs outside CI
+and only reports them. The extracted figures are those of the row
+sfdr_corners in the spec-only sign-off run of 2026-12-23, which ran the full
+form of sampler_sfdr before the sign-off took the short forms.
 
 .. list-table::
    :header-rows: 1
@@ -220,42 +259,49 @@ build/compare/branch.md).
      - prediction less schematic (dB)
    * - tt
      - 103.4
-     - 94.8
-     - 95.3
-     - +8.7
+     - 94.2
+     - 97.7
+     - +9.3
    * - ss_hot
      - 100.0
-     - 89.9
-     - 89.8
-     - +10.0
+     - 91.1
+     - 89.5
+     - +8.9
    * - ss_cold
      - 75.7
-     - 75.6
-     - 73.4
-     - +0.1
+     - 75.8
+     - 73.35
+     - -0.1
    * - ff_cold
      - 101.2
-     - 92.0
-     - 96.6
-     - +9.2
+     - 92.9
+     - 98.6
+     - +8.3
 
-The prediction holds ss_cold within the 5 dB band of the plan. At tt it is
-8.7 dB high, a listed miss of the test suite. Note that the figures above
+``finsizer compare --extracted`` holds the prediction within the 5 dB band
+of the plan at tt and ss_cold only, and ``make compare-corners`` reports
+ss_hot and ff_cold. The prediction holds ss_cold within the band. At tt it
+is 9.3 dB high, a listed miss of the test suite. Note that the figures above
 about 88 dB depend on the simulator's tolerances: on the previous sizing
 (input gate 47.5/290 um) with chgtol = 1e-18 and abstol = 1e-14 the
-schematic gave 96.7 dB at tt (6.4 dB below the prediction) and the
-extracted branch 96.6 dB, while ss_cold moved by less than 0.3 dB. The
-sign-off settings keep the row's corner exact and take half the time. On
-the extracted branch the worst spur is the third harmonic at ss_cold and
-the second at the other corners.
+schematic gave 96.7 dB at tt (6.4 dB below the prediction) and the extracted
+branch 96.6 dB, while ss_cold moved by less than 0.3 dB. The sign-off
+settings keep the row's corner exact and take half the time. In the run of
+``make test`` on 22 December 2026 on the code of commit 8b3815c, the worst
+spur on the extracted branch was the third harmonic at ss_cold and the
+second at the other corners.
 
-The sign-off (``signoff run signoff/first_integrator.toml``) holds the rows
-on the extracted branch. It runs the sfdr row only on its ten mismatch
-samples at tt, so ``finsizer compare --extracted`` holds the extracted
-branch to the row's 70 dB at every corner in its place (the extracted
-column above), and signoff/pending names this gap of the tool. The next
-table gives the rows of ``signoff run signoff/first_integrator.toml --only
-spec -j 4`` on 22 December 2026 on the code of commit 8b3815c.
+The sign-off (``signoff run signoff/first_integrator.toml``) holds three
+rows of sampler_sfdr on the extracted branch, each at 70 dB or more. The
+row sfdr_corners runs nominal devices at every corner, sfdr runs ten
+mismatch samples at tt, and sfdr_cold_mismatch ten at ss_cold. A row with
+samples runs only at the typical corner or at its listed corners, which is
+why sfdr_corners is a row of its own. In the spec-only sign-off run of
+2026-12-23 the row sfdr_corners gave the extracted column above (least
+73.35 dB at ss_cold), sfdr at least 94.8 dB and sfdr_cold_mismatch at least
+73.2 dB. The next table gives the rows sfdr and sfdr_cold_mismatch of
+``signoff run signoff/first_integrator.toml --only spec -j 4`` on
+22 December 2026 on the code of commit 8b3815c.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +454,10 @@ the drawn finger width.
 
 Every fundamental passed the 1 dB check. Because the sign-off runs spec:sfdr
 only at tt, where the faulted branch still reaches 72 dB, the fault entry
-names spec:sfdr_cold_mismatch, which it fails by about 6 dB.
+named spec:sfdr_cold_mismatch in the second run of the table, which the
+faulted branch failed by about 6 dB. The entry now names spec:sfdr_corners,
+which holds the nominal branch at every corner and which the faulted branch
+fails at ss_cold. No figure of a run with this entry is given here.
 
 8. Real references
 ==================
@@ -420,12 +469,14 @@ period (0.5 V to 1.0 V on inp in steps of 0.125 V, inn mirrored about
 prints the peak forward current of every junction of every device in the
 gates and switches. The extracted netlist has no device names, so there it
 prints the peak forward voltage of every well (pw and nw of each gate)
-against the gate's terminals instead.
+against the gate's terminals instead. No row or check reads the well
+voltages of the extracted branch, and only the schematic is checked for
+forward junctions.
 
 The next table gives, for each corner, the largest forward junction current
 and the highest forward well voltage on the schematic, and the supply
-current of the branch, from the run of ``make test`` of section 5
-(build/compare/branch.md).
+current of the branch, from the run of ``make test`` on 22 December 2026 on
+the code of commit 8b3815c (build/compare/branch.md).
 ``finsizer compare`` fails when a junction conducts 1 uA or more forward,
 below the smallest forward current of design-review finding R1 (4.5 uA).
 
@@ -478,8 +529,8 @@ Cs. These are linear errors of a one-bit loop and fail the 0.1 % of the
 plan's bench, which stays open in signoff/pending. The row
 ref_charge_linearity holds what is left after fitting the gain, the offset
 and the two DAC levels, at most 0.1 % of Cs x 1 V. It is 0.0019 % to 0.0109 % on the
-schematic and 0.0028 % to 0.0116 % on the extracted branch (the run of
-section 5).
+schematic and 0.0028 % to 0.0116 % on the extracted branch (the same run of
+22 December 2026).
 
 9. Layout
 =========
@@ -506,5 +557,3 @@ full rules), lvs and pex, with 1745.5 fF of extracted wiring capacitance.
 The following items stay open and are listed in signoff/pending.
 
 - The charge of each period against Cs (Vin - Vref) within 0.1 % (section 8).
-- The sign-off runs the sfdr row only on its samples at tt; the extracted
-  corners are held by ``finsizer compare --extracted`` (section 5).

@@ -120,19 +120,27 @@ of F1 in each clock. The figure cm_error_mv is the larger of the two after
 32 clocks, from either rail. It is held against a hand calculation on
 synthetic waveforms in tests/test_cmfb_bench.py.
 
-The limit of 5 mV is checked by ``finsizer compare --extracted`` on the
-extracted cell at every corner, because the locked pending list holds no row
-under which a new row of the sign-off could stand open. The check is not met,
-and signoff/pending lists it (finsizer:cell:sc_cmfb:startup).
+``finsizer compare`` compares cm_error_mv with its limit of 5 mV on the
+schematic at every corner. Where the limit is missed, compare looks up the
+row finsizer:cell:sc_cmfb:startup in signoff/pending and fails if the row is
+absent, and the test test_cmfb_start_up_within_the_limit_at_every_corner
+(tests/test_compare.py) lists it as a miss. The start-up error is not a row
+of the sign-off, because the locked pending list holds no row under which a
+new row of the sign-off could stand open, so no ``signoff run`` holds it.
+The limit is missed at every corner, and signoff/pending lists it.
+``make compare-corners`` runs the bench on the extracted cell at every
+corner outside CI and reports the figures, with the same look-up in
+signoff/pending.
 
 5. Figures at every corner
 ==========================
 
-The schematic and extracted figures are those of ``finsizer compare
---extracted`` (signoff sim of cmfb_startup on the schematic and on the
-extracted sc_cmfb, 2026-12-23, this commit), each the worse of the two
-starts. ``signoff run`` does not run the bench, because no row of the
-sign-off uses it.
+The schematic figures are those of ``finsizer compare --extracted`` in the
+run of ``make test`` of 2026-12-23 (build/compare/clocking.md). The
+extracted figures are those of ``make compare-corners`` of 2026-12-23
+(``finsizer compare --corners``, build/compare/corners/clocking.md). Each
+figure is the worse of the two starts. ``signoff run`` does not run the
+bench, because no row of the sign-off uses it.
 
 .. list-table::
    :header-rows: 1
@@ -160,10 +168,11 @@ sign-off uses it.
      - 26.8
 
 The outputs settle within about ten clocks from either rail, and what stays
-is a steady offset. At tt on the schematic it is +16.6 mV at the end of F2
-and +35.7 mV at the end of F1 from vss, and +17.3 mV and +38.3 mV from vdd.
-The start-up at tt is plotted below (made by ``finsizer compare`` and
-copied by ``make doc``).
+is a steady offset. In the run of ``finsizer compare --extracted`` on
+commit c32fe08 (2026-12-23), the offset at tt on the schematic was
++16.6 mV at the end of F2 and +35.7 mV at the end of F1 from vss, and
++17.3 mV and +38.3 mV from vdd. The start-up at tt on the schematic is
+plotted below (made by ``finsizer compare`` and copied by ``make doc``).
 
 .. image:: sc_cmfb_startup.png
 
@@ -235,7 +244,12 @@ one vdd n-well ring. Outside the rings each side has six met3 trunks (out,
 vcm, ro, cmfb_bias, rg, vcmfb), and one row of two Cr units and one of two
 Cc units. The clocks, vcm, cmfb_bias and vcmfb cross the centre line on
 met2. The cell is 47.6 um by 18.3 um and passes signoff drc, lvs (24
-devices, 11 ports) and pex in the sign-off run of 2026-12-23 on this
-commit.
+devices, 11 ports) and pex in the sign-off run of 2026-12-23 on commit
+c32fe08.
+
+The picture below is drawn by ``make doc`` with
+finsizer.layout.picture.layout_picture from build/gds/sc_cmfb.gds. It shows
+every level of the cell hierarchy in the default colours of KLayout, zoomed
+to fit the cell.
 
 .. image:: sc_cmfb_layout.png
