@@ -93,7 +93,7 @@ The ports are listed in the next table in the order of the symbol.
 ``finsizer size`` sizes the generator from the device tables for the gate
 capacitance that the sized switches put on each phase (sampling_branch,
 tgate_in, tgate_ref and sc_cmfb). The loads at tt are listed in the next
-table, from the sizing result of this commit.
+table, from the sizing result of commit c32fe08.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ slowest corner. T_settle is read by equation 14 of the multi-mode sigma-delta
 paper (section 4.4), Ts/2 - t_nol - t_r - t_f, on the edges as the bench
 reads them: from the end of the later rise of F2 and F2d to the start of the
 fall of F2, less that fall. The predicted figures are given in the next
-table, from the sizing result of this commit. They replace the factor of 1.5
+table, from the sizing result of commit c32fe08. They replace the factor of 1.5
 on the typical timing that the sampling branch used before.
 
 .. list-table::

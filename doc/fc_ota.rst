@@ -645,7 +645,7 @@ stepping had failed. None of them came from the transient fallback.
 
 ota_settle (benches/ota_settle.py and benches/ota_settle.sp) runs the OTA
 with the drawn sampling branch, Ci = 4 pF, 0.4 pF at each summing node,
-0.6 pF at each output and the CMFB of ideal switches. The clocks have the
+0.6 pF at each output and the schematic of sc_cmfb. The clocks have the
 timing of the sizing at tt. Each point starts the outputs at -0.85 V, 0 V or
 +0.85 V differential, samples the bottom-plate step in F1 and reads the
 output T_settle = 6.3 ns after F2 has risen and again at the end of a 60 ns

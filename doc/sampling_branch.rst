@@ -123,12 +123,14 @@ the model bin in which the devices are drawn.
      -
      - 1.000 pF nominal (2 fF/um^2 on a side 0.15 um longer)
 
-The benches clock the branch with the delay and edges that the sizing
-predicts for the clock generator at each corner. The typical values (delay
-0.3 ns, edges 0.15 ns, gap 0.1 ns) are scaled by the slower of VDD/I_on of
-the NMOS and the PMOS against tt, with I_on read from the tables at
-VGS = VDS = VDD, L = 0.35 um and fingers of 4.0 um. The next table gives
-the result.
+Until the clock generator was built, the benches clocked the branch with
+the delay and edges that the sizing predicted for the generator at each
+corner. The typical values (delay 0.3 ns, edges 0.15 ns, gap 0.1 ns) were
+scaled by the slower of VDD/I_on of the NMOS and the PMOS against tt, with
+I_on read from the tables at VGS = VDS = VDD, L = 0.35 um and fingers of
+4.0 um. The next table gives that prediction. The benches now take their
+phases from a run of the generator's schematic at their corner and sample
+(section 5).
 
 .. list-table::
    :header-rows: 1

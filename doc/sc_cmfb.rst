@@ -66,7 +66,7 @@ Cc must keep the feedback factor Cc / (Cc + C_g) of the common-mode loop at
 0.12 or more, where C_g (186 fF to 199 fF over the corners) is the gate
 capacitance of MCN and MCP at the OTA's predicted operating point. The
 splits and their predicted errors after 32 clocks at the worst corner are
-given in the next table, from the sizing result of this commit. The error is
+given in the next table, from the sizing result of commit c32fe08. The error is
 the start error of 0.875 V decayed over the clocks plus the charge that the
 switches leave on Cr each clock, which is half of the NMOS channel less half
 of the PMOS channel at the levels vcm and vcmfb, from the tables.

@@ -250,7 +250,7 @@ These test cases fail and stay in the suite as expected failures.
 | test | miss |
 |---|---|
 | tests/test_tables.py::test_table_agrees_with_operating_point, nfet and pfet, gds, linear | linear lookup gives gds 1.8 % (NMOS) and 1.4 % (PMOS) above a direct operating point at L = 0.5 um, VGS = 0.8125 V, VDS = 0.4125 V, VSB = 0.3 V (tt), outside the 1 % band; pchip lookup passes |
-| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 8.7 dB above sampler_sfdr on the schematic in the compare runs of 2026-12-22 and 2026-12-23 (6.4 dB on an earlier sizing with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
+| tests/test_compare.py::test_predicted_sfdr_within_the_band[tt] | the tracking model puts the SFDR at tt 9.3 dB above sampler_sfdr on the schematic in the make test run of 2026-12-23 (8.7 dB in the compare runs of 2026-12-22, 6.4 dB on an earlier sizing with tighter simulator tolerances), outside the 5 dB band; it leaves out the bottom plate's own capacitance and the gates' junctions, and the effect that sets the tt figure was not found (doc/sampling_branch.rst, section 5); ss_cold is within the band |
 | tests/test_tables.py::test_table_at_ss_cold_against_a_multi_finger_device, four cases | at ss the kit shifts VTH with the total W and W L, not with W/nf, so a table of one finger differs from the drawn device: nfet 1.3 um in saturation (id 3.4 % low), pfet 4.0 um in saturation (id 2.4 % low), pfet 1.3 um in triode (id 1.2 % low) and in saturation (id 6.6 % low), against 1 % |
 | tests/test_modulator.py::test_falling_gain_costs_more_than_flat and test_falling_gain_meets_the_plan | with the input error taken as the integral of 1/A over the step, the falling gain curve of the plan gives SNDR 90.3 dB and HD3 100.2 dB, against 90.2 dB and 100.7 dB of the ideal loop and the 75 dB and 81 dB of "finsizer architecture", section 3.5 |
 | tests/test_compare.py::test_ota_figure_within_the_band[slew_vus] | ota_slew on the schematic gives 151.7 V/us at tt against 280.2 V/us predicted (+84.7 %, band 20 %); the pair is only partly steered in the bench (doc/fc_ota.rst, section 7) |
