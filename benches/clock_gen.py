@@ -32,7 +32,7 @@ STEPS       = 400          # time steps in one period
 
 # The short form, which the sign-off runs, takes 100 steps a period. On the
 # extracted generator at tt its gaps, delays, edges and T_settle stayed within
-# 0.3 ps of the full form's 400, in three quarters of the time.
+# 0.9 ps of the full form's 400, in three quarters of the time.
 FORMS       = {"full": STEPS, "short": 100}
 
 # The bit of each period: equal neighbours make d change just before the

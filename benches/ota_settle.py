@@ -31,10 +31,10 @@ GAIN_POINTS     = tuple(round(-1.0 + 0.2 * k, 1) for k in range(11))
 FINAL_TOLERANCE = 1e-5        # of the step
 STEP_RANGE      = (0.5, 1.5)
 
-# The short form, which the sign-off runs, steps at most 80 ps. A point of
-# the extracted OTA at tt read its settled output within 5e-5 of the step of
-# a run at 20 ps, the step of the full form, in half the time. Each starting
-# output runs in its own ngspice process.
+# The short form, which the sign-off runs, steps at most 80 ps. The 42
+# points of the extracted OTA at tt read their settled fractions within
+# 2.1e-4 (9e-5 on average) of a run at 20 ps, the step of the full form, in a
+# third of the time. Each starting output runs in its own ngspice process.
 FORMS           = {"full": 20e-12, "short": 80e-12}
 
 FRACTIONS       = "fractions.txt"

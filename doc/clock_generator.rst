@@ -253,9 +253,10 @@ The bench has two forms. The full form takes 400 time steps a period and
 the short form 100. The sign-off runs the short form
 (signoff/first_integrator.toml, [vars] form = "short"), and
 ``make full-forms`` runs the full form outside CI. In the runs of both forms
-on the extracted generator at tt that are recorded with commit 8156f58, the
-gaps, delays, edges and T_settle of the short form stayed within 0.3 ps of
-those of the full form. tests/test_forms.py holds the short form of the CI
+on the extracted generator at tt (``signoff sim`` of 2026-12-23 with
+``-D form=full`` and with the short form), the gaps, delays, edges and
+T_settle of the short form stayed within 0.9 ps of those of the full form
+(T_settle 7.2859 ns against 7.2851 ns). tests/test_forms.py holds the short form of the CI
 sign-off run against the recorded figures of the full form at tt within
 2 ps, with the same order, phase and capture flags.
 

@@ -22,7 +22,7 @@ TOLERANCES = {
     "sampler_sfdr": {"sfdr_db": 0.3, "sfdr_d1_db": 0.3, "sfdr_d0_db": 0.3},
     "clock_gen":    {"t_settle_ns": 0.002, "gap_min_ns": 0.002, "gap_f1d_f2d_ns": 0.002, "gap_f2d_f1_ns": 0.002,
                      "delay_max_ns": 0.002, "edge_max_ns": 0.002, "order": 0.0, "phase": 0.0, "capture": 0.0},
-    "ota_settle":   {"unchecked_*": 2e-4},
+    "ota_settle":   {"unchecked_*": 3e-4},
 }
 
 

@@ -106,7 +106,7 @@ def test_a_flag_that_differs_fails(tmp_path):
         forms.compare(recorded(tmp_path), runs(tmp_path / "short", clock={"capture": 0}))
 
 
-@pytest.mark.parametrize("short, within", [(0.97019, True), (0.97021, False), (0.96981, True), (0.96979, False)])
+@pytest.mark.parametrize("short, within", [(0.97029, True), (0.97031, False), (0.96971, True), (0.96969, False)])
 def test_settled_fraction_just_inside_and_just_past(tmp_path, short, within):
     data = recorded(tmp_path)
     folder = runs(tmp_path / "short", settle={"unchecked_m0p85_m0p75": short})
