@@ -10,13 +10,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-SPICEINIT = """\
-set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-"""
+from finsizer.ngspice import SPICEINIT
 
 FAILURE  = re.compile(r"(?im)^\s*(error|fatal)\b|^\S*error:|timestep too small|simulation\(s\) aborted|"
                       r"no simulations run|no such vector|undefined parameter|is not a valid|unable to open|"

@@ -1083,7 +1083,8 @@ def test_compare_target_is_a_stamp_with_its_inputs():
                  "designs/first_integrator.toml", "build/signoff/first_integrator/report.json",
                  "build/sizing/first_integrator.json", "build/gds/.done"):
         assert name in inputs, name
-    for path in sorted((ROOT / "benches").iterdir()) + sorted((ROOT / "finsizer").glob("compare*.py")):
+    benches = sorted((ROOT / "benches").glob("*.py")) + sorted((ROOT / "benches").glob("*.sp"))
+    for path in benches + sorted((ROOT / "finsizer").glob("compare*.py")):
         assert str(path.relative_to(ROOT)) in inputs, path.name
     assert "compare" in found["test"]
     assert ".DELETE_ON_ERROR" in found or ".DELETE_ON_ERROR:" in (ROOT / "Makefile").read_text()
