@@ -261,6 +261,10 @@ These test cases fail and stay in the suite as expected failures.
 | tests/test_compare.py::test_ota_figure_within_the_band[loop_sfdr_db] | ota_settle on the schematic refuses its run at tt for the same reason, so no loop SFDR is held against the 51.6 dB predicted |
 | tests/test_compare.py::test_cmfb_start_up_within_the_limit_at_every_corner | the output common mode with sc_cmfb stays 21.6 mV (ff_cold) to 121.2 mV (ss_cold) off vcm after 32 clocks on the schematic and 26.8 mV to 139.6 mV on the extracted cell (doc/sc_cmfb.rst, section 5; the extracted cell is now run by `make compare-corners`), against 5 mV; the replica's offset and a shift between F1 and F2 remain after three attempts (doc/sc_cmfb.rst, section 6) |
 
+CI's time on 2 cores is a miss outside the tests. The plan asks for 60
+minutes, and .ci/run pinned to 2 cores took 110.6 minutes on commit 326e08e
+(doc/ci.rst), within the 120 minutes of the requirements.
+
 ## Layout of the repository
 
 | path | contents |
@@ -272,4 +276,4 @@ These test cases fail and stay in the suite as expected failures.
 | signoff/ | sign-off configuration, the locked limits and pending |
 | tests/ | tests, tests/cases (own inputs, and the recorded full forms of the benches), tests/faults (planted patches) |
 | doc/ | datasheets and the review table, with their plots (generated files, drawn by `finsizer compare --extracted` and `make doc`) |
-| .ci/run | the CI script |
+| .ci/run | the CI script, whose stage times doc/ci.rst gives |
