@@ -32,9 +32,9 @@ CHARGES         = "charges.txt"
 # numerical floor of the linear stand-in branch below -130 dB; chgtol = 1e-18
 # and abstol = 1e-14 moved the spurs of the extracted branch by 0.2 dB at
 # ss_cold and 1.2 dB at tt (near 97 dB) and took twice as long. The short
-# form, which the sign-off runs, read the extracted branch at ss_cold within
-# 0.05 dB of the full form in a little over half the time; its floor lies near
-# 90 dB, so figures above that read low.
+# form, which the sign-off runs, read the SFDR of the extracted branch at
+# ss_cold within 0.05 dB of the full form in a little over half the time. Its
+# floor lies near 85 dB to 90 dB, so figures above that read low.
 FORMS   = {"full": {"reltol": 3e-4, "edges": 1}, "short": {"reltol": 1e-3, "edges": 16}}
 OPTIONS = ".options klu reltol={reltol:g} abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=trap"
 

@@ -68,22 +68,22 @@ sampler_sfdr and ota_settle start two and three ngspice processes each.
    * - sign-off
      - 36.8 min
      - 257 min
-     - SIGNOFF2W
-     - SIGNOFF2C
+     - 98.4 min
+     - 194 min
      - 104 min
      -
    * - test
      - 3.4 min
      - 9.5 min
-     - TEST2W
-     - TEST2C
+     - 4.3 min
+     - 7.1 min
      - about 70 min
      -
    * - whole run
      - 44.2 min
      - 278 min
-     - WHOLE2W
-     - WHOLE2C
+     - 110.6 min
+     - 215 min
      - 183 min
      - 800 min
 
@@ -95,7 +95,7 @@ the repair of these times started from (six cores, 2026-12-23), and its
 stage times are those that it reported.
 
 The plan asks for CI within 60 minutes on 2 cores. That is not met
-(MISS2), and it stands as a listed miss in README.md. The requirements hold CI to
+(110.6 min), and it stands as a listed miss in README.md. The requirements hold CI to
 60 minutes on 8 cores and 120 minutes on 2 cores, both of which the runs
 above meet.
 
@@ -103,7 +103,11 @@ above meet.
 =================
 
 In the 8-core run the spec check took 31.1 min and the planted fault
-5.7 min. The fault's build re-sized the copy of the project and wrote again
+5.7 min, and in the 2-core run 85.7 min and 12.7 min. On 2 cores, read from
+the times of the run folders, the OTA benches took 38 min (ota_settle 29 min
+of them), the 30 runs of sampler_sfdr and sampler_ref 41 min, and clock_gen
+7 min. The fault's build re-sized the copy of the project before its four
+runs of sampler_sfdr, whose sizing takes about 2.5 min. The fault's build re-sized the copy of the project and wrote again
 the netlists of clock_generator, tgate_in and tgate_ref and the layouts of
 every cell but sc_cmfb, whose sizing entries it had changed. The faulted
 branch gave 58.6 dB at ss_hot and failed sfdr_corners at two corners.
