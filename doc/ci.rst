@@ -59,40 +59,42 @@ sampler_sfdr and ota_settle start two and three ngspice processes each.
      - c32fe08, 6 cores, wall
      - c32fe08, CPU
    * - build
-     - 4.1 min
-     - 11.5 min
+     - 3.4 min
+     - 9.6 min
      - 7.9 min
      - 13.1 min
      - 8 min
      -
    * - sign-off
-     - 36.8 min
-     - 257 min
+     - 30.3 min
+     - 199 min
      - 98.4 min
      - 194 min
      - 104 min
      -
    * - test
-     - 3.4 min
-     - 9.5 min
+     - 3.0 min
+     - 8.7 min
      - 4.3 min
      - 7.1 min
      - about 70 min
      -
    * - whole run
-     - 44.2 min
-     - 278 min
+     - 36.7 min
+     - 218 min
      - 110.6 min
      - 215 min
      - 183 min
      - 800 min
 
-The 8-core run was made on commit 4e1ab1d, the 2-core run on commit 326e08e,
-which differs from it only in a test that listed the benches folder with its
-__pycache__ and failed on the clean clone of 4e1ab1d, and in where the
-runners take their ngspice settings from. The run of c32fe08 is the one that
-the repair of these times started from (six cores, 2026-12-23), and its
-stage times are those that it reported.
+The 8-core run was made on commit c1ec525 and the 2-core run on commit
+326e08e, which differs from it only in doc/ci.rst and README.md. Both ended
+with SIGNOFF OPEN and exit 0, 985 tests passing and 13 listed misses. An
+earlier 8-core run on commit 4e1ab1d took 44.2 min (257 min of CPU in the
+sign-off) while the machine also ran other work, and failed one test that
+listed the benches folder with its __pycache__, which 326e08e mends. The run
+of c32fe08 is the one that the repair of these times started from (six
+cores, 2026-12-23), and its stage times are those that it reported.
 
 The plan asks for CI within 60 minutes on 2 cores. That is not met
 (110.6 min), and it stands as a listed miss in README.md. The requirements hold CI to
@@ -102,12 +104,12 @@ above meet.
 3. Sign-off stage
 =================
 
-In the 8-core run the spec check took 31.1 min and the planted fault
-5.7 min, and in the 2-core run 85.7 min and 12.7 min. On 2 cores, read from
+In the 8-core run the spec check took 24.9 min and the planted fault
+5.4 min, and in the 2-core run 85.7 min and 12.7 min. On 2 cores, read from
 the times of the run folders, the OTA benches took 38 min (ota_settle 29 min
 of them), the 30 runs of sampler_sfdr and sampler_ref 41 min, and clock_gen
-7 min. The fault's build re-sized the copy of the project before its four
-runs of sampler_sfdr, whose sizing takes about 2.5 min. The fault's build re-sized the copy of the project and wrote again
-the netlists of clock_generator, tgate_in and tgate_ref and the layouts of
-every cell but sc_cmfb, whose sizing entries it had changed. The faulted
-branch gave 58.6 dB at ss_hot and failed sfdr_corners at two corners.
+7 min. The fault's build re-sized the copy of the project (about 2.5 min),
+wrote again the netlists of clock_generator, tgate_in and tgate_ref and the
+layouts of every cell but sc_cmfb, whose sizing entries it had changed, and
+then ran sampler_sfdr at the four corners. The faulted branch gave 58.6 dB
+at ss_hot and failed sfdr_corners at two corners, in both runs.

@@ -236,7 +236,7 @@ linear stand-in branch of tests/test_sampler_bench.py at tt.
 
 The numerical floor of the short form lies near 85 dB to 90 dB, so a figure
 above it can read lower in the short form than in the full form. In the
-8-core CI run of commit 4e1ab1d the short form gave 86.1 dB at ff_cold on
+8-core CI run of commit c1ec525 the short form gave 86.1 dB at ff_cold on
 the extracted branch, where the spec-only sign-off run of commit a3760f8,
 before the forms, gave 98.6 dB, and the least of the ten samples at tt was
 90.2 dB against 94.8 dB. tests/test_forms.py

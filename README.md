@@ -221,10 +221,11 @@ in tests/cases/forms/full_forms.json (written by `python -m finsizer.forms
 record`), and tests/test_forms.py holds the short forms of the sign-off run
 of `make test` against that record within the tolerances above. The short
 form of sampler_sfdr has a numerical floor near 85 dB to 90 dB, so SFDR
-figures above it can read lower than in the full form (86.1 dB at ff_cold in
-the 8-core CI run of commit 4e1ab1d, against 98.6 dB in the full form). ota_settle prints the settled
-fraction of every point before its checks (unchecked_*), on which the forms
-are compared. The record now committed was written from runs of the full
+figures above it can read lower than in the full form: 86.1 dB at ff_cold in
+the 8-core CI run of commit c1ec525, against 98.6 dB in the spec-only
+sign-off run of commit a3760f8, whose settings were those of the full form.
+ota_settle prints the settled fraction of every point before its checks
+(unchecked_*), on which the forms are compared. The record now committed was written from runs of the full
 forms at those three points alone (`signoff sim ... -D form=full --corner`,
 2026-12-23), in which the short forms agreed within 0.04 dB (sampler_sfdr),
 0.9 ps (clock_gen) and 2.1e-4 (ota_settle).
