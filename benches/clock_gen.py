@@ -297,9 +297,14 @@ def simulated_timing(folder, header, corner, loads=LOADS, sizing=SIZING, generat
     with open(kept.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if kept.is_file():
-            data = json.loads(kept.read_text())
+            try:
+                data = json.loads(kept.read_text())
+                timing = {name: tuple(float(value) for value in data["timing"][name]) for name in PHASES}
+                period = float(data["period"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise BenchError(f"{kept}: not a kept phase timing ({error!r}); delete it to run the deck again") from None
             (folder / "reused.txt").write_text(f"timing read from {kept}, written by the run in {data['folder']}\n")
-            return {name: tuple(value) for name, value in data["timing"].items()}, data["period"]
+            return timing, period
         simulate(folder, "clock_gen", deck)
         try:
             waves = waveforms.read_wrdata(folder / WAVES, [f"v({name})" for name in SIGNALS])

@@ -449,6 +449,19 @@ def test_clock_timing_of_one_deck_is_simulated_once(tmp_path, monkeypatch, capsy
     assert len(list((tmp_path / "build/clock_phases").glob("*.json"))) == 2
 
 
+@pytest.mark.parametrize("text", ["{not json", '{"folder": "x", "timing": {}, "period": 1.5625e-08}'],
+                         ids=["garbled", "no_phases"])
+def test_garbled_kept_clock_timing_fails(tmp_path, monkeypatch, capsys, text):
+    code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "sfdr")
+    assert code == 0, output.err
+    kept = next((tmp_path / "build/clock_phases").glob("*.json"))
+    kept.write_text(text)
+    again = tmp_path / "again"
+    again.mkdir()
+    with pytest.raises(BenchError, match="not a kept phase timing"):
+        bench.clock_gen.simulated_timing(again, Path(os.environ["SIGNOFF_HEADER"]), "tt")
+
+
 def test_clock_timing_follows_the_netlist(tmp_path, monkeypatch, capsys):
     # the digest covers what the deck includes, so a changed generator runs again
     code, figures, output = run_stand_in(tmp_path, monkeypatch, capsys, "sfdr")
