@@ -64,7 +64,9 @@ The ports are listed in the next table in the order of the symbol.
      - description
    * - clk
      - in
-     - 64 MHz clock, 50 % duty cycle, F1 high while clk is low
+     - 64 MHz clock, 50 % duty cycle, F1 high while clk is low. The port
+       presents about 1.6 pF (section 4). The timing rows hold for edges of
+       0.1 ns at the port, as the bench drives it.
    * - d
      - in
      - DAC bit, captured on the rising edge of clk
@@ -207,6 +209,21 @@ An edge is a crossing of 50 % of the supply with its 10 % and 90 %
 crossings, and its start and end are where a straight ramp through those
 two points leaves and reaches the rails.
 
+clk drives the gates of 282.6 um of NMOS and 382.5 um of PMOS (the input
+inverter, the first inverter of the skew pairs, the enable of the master
+and the two NAND gates of the slave). The gate capacitance of the tables
+at mid-supply gives 1.44 pF for them at tt (1.10 pF at ss_cold to 1.50 pF
+at ff_cold), and the extracted cell adds 0.20 pF of wiring on clk. Slower
+or unequal edges at clk shorten T_settle, because F2 lasts about as long
+as clk stays above the thresholds of the gates it drives, and a slow rise
+or a rise delayed more than the fall shortens that time. In a copy of the
+bench that drove clk through the kit's sky130_fd_sc_hd__clkbuf_4 and
+sky130_fd_sc_hd__clkbuf_16 (``signoff sim`` of the extracted generator at
+ss_hot and tt, 2026-12-24), clk rose in 3.3 ns to 3.5 ns and fell in
+2.4 ns to 2.5 ns (10 % to 90 %) at ss_hot, F2 lasted 6.3 ns to 6.5 ns,
+and T_settle was 6.15 ns, which fails clock_settle. At tt the same drive
+gave 6.32 ns.
+
 The figures are given in the next table. Each is the worst over the five
 periods.
 
@@ -220,7 +237,9 @@ periods.
    * - gap_min_ns
      - least of the gap from the end of the fall of F1d to the start of the
        rise of F2d1 or F2d2 and from the end of their fall to the start of
-       the rise of F1, true phases and complements
+       the rise of F1. True phases are paired with true phases and
+       complements with complements. The cross pairs, from the NMOS gate of
+       one switch to the PMOS gate of the other, are not in the figure.
      - clock_gap, at least 0.1 ns
    * - t_settle_ns
      - equation 14 on the simulated edges, as in section 3

@@ -573,9 +573,10 @@ extracted cell.
      - The generator starts F2 only once x1d, the delayed side of F1d, has
        switched, and the tool sizes it for a gap of 1.5 times 0.1 ns at
        every corner. The row clock_gap (at least 0.1 ns, both gaps, true
-       phases and complements) and the row clock_settle (T_settle at least
-       6.3 ns by equation 14 on the simulated edges) are met on the
-       extracted generator at every corner. ``finsizer compare`` holds
+       phases against true phases and complements against complements)
+       and the row clock_settle (T_settle at least 6.3 ns by equation 14 on
+       the simulated edges) are met on the extracted generator at every
+       corner. ``finsizer compare`` holds
        T_settle against the prediction of equation 14 within 10 % at every
        corner on the schematic (+0.8 % to +2.5 % in the run of ``make test``
        of 2026-12-23).

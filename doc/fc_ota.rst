@@ -976,7 +976,8 @@ tail, which was lowered for the supply row. The NMOS control devices were
 taken for finding T4, because the PMOS control let the output common mode
 move by 0.1 V to 0.54 V in ota_settle, against 75 mV to 177 mV with the
 NMOS devices. This design reaches 53.3 dB predicted and 51.9 dB extracted
-at ss_hot.
+at ss_hot, the least of the four corners. The gain is lower still at fast
+devices, 85 C and 1.425 V (section 10).
 
 For loop_sfdr the share of the control devices and K were varied. K = 3 at
 shares of 0.5 and 1.0 overshot to fractions of 1.014 and 1.004, and K = 2 at
@@ -1056,7 +1057,13 @@ LVS and extraction in the sign-off run of 2026-12-23.
 
 The following items of this block stay in signoff/pending.
 
-- dc_gain: 51.9 dB at ss_hot on the extracted OTA against 60 dB.
+- dc_gain: 51.9 dB at ss_hot on the extracted OTA against 60 dB, the least
+  of the four corners. The gain is lower at ff devices, 85 C and 1.425 V,
+  a crossing of "finsizer architecture" (section 4) that the sign-off does
+  not run. The ota_dc deck that ``signoff sim signoff/first_integrator.toml
+  ota_dc --corner ff_cold --at vdd=1.425`` wrote on 2026-12-24, run again
+  with its temperature set to 85 C, gave 49.7 dB at +-0.5 V on the
+  extracted OTA.
 - loop_sfdr: no figure at any corner, because ota_settle refuses its runs
   (section 6.3).
 - The kick range of F2 (section 6.4).

@@ -56,13 +56,16 @@ The ports are listed in the next table in the order of the symbol.
      - description
    * - inp, inn
      - in
-     - differential input, common mode 0.75 V
+     - differential input, common mode 0.75 V, driven by an ideal source
+       (no source impedance) in every figure of this datasheet
    * - refp, refn
      - in
-     - DAC references, 1.25 V and 0.25 V
+     - DAC references, 1.25 V and 0.25 V, from ideal sources in every
+       figure of this datasheet
    * - vcmi
      - in
-     - OTA input common mode, 0.45 V, to which F1 resets the top plates
+     - OTA input common mode, 0.45 V, to which F1 resets the top plates,
+       from an ideal source in every figure of this datasheet
    * - sump, sumn
      - inout
      - summing nodes (OTA inputs), to which F2 connects the top plates
@@ -195,9 +198,9 @@ fall time.
 sampler_sfdr (benches/sampler_sfdr.sp, run by benches/sampler_sfdr.py)
 clocks the branch with the phases of the clock generator's schematic
 simulated at its corner and sample (doc/clock_generator.rst, section 6),
-drives a 1 MHz tone of 0.25 V peak on each side around 0.75 V, holds the
-summing nodes at VCMI with ideal sources, and integrates the charge into
-each of them. After 3 lead-in periods the charges of 64 periods give the
+drives a 1 MHz tone of 0.25 V peak on each side around 0.75 V from ideal
+voltage sources, holds refp, refn, vcmi and the summing nodes with ideal
+sources, and integrates the charge into each of them. After 3 lead-in periods the charges of 64 periods give the
 sequence. Each bit (d = 1 and d = 0) runs in a separate ngspice run, the two
 side by side, with the DAC phase of the other bit held off. Each run
 measures Cs of the corner on a bench-side pair of MIM units, and the runner
@@ -296,6 +299,16 @@ settings keep the row's corner exact and take half the time. In the run of
 ``make test`` on 22 December 2026 on the code of commit 8b3815c, the worst
 spur on the extracted branch was the third harmonic at ss_cold and the
 second at the other corners.
+
+Every SFDR figure of this section is taken with the tone, the references
+and vcmi from ideal sources. A resistance in series with the inputs lowers
+the SFDR. A copy of sampler_sfdr with 50 ohm in series with inp and inn and
+10 ohm in series with refp, refn and vcmi was run in the short form on the
+extracted branch (``signoff sim`` of 2026-12-24). It gave 72.83 dB at
+ss_cold and 91.4 dB at tt, against 73.38 dB and 97.8 dB with ideal sources
+in the CI run of commit c1ec525. At ss_hot and ff_cold it gave 86.7 dB and
+88.2 dB, near the floor of the short form. The row sfdr_corners has its
+least margin at ss_cold, where these sources leave 2.8 dB.
 
 The sign-off (``signoff run signoff/first_integrator.toml``) holds three
 rows of sampler_sfdr on the extracted branch, each at 70 dB or more. The

@@ -104,6 +104,9 @@ The sign-off's row sfdr_corners holds the extracted branch to 70 dB at every
 corner with nominal devices, and the rows sfdr and sfdr_cold_mismatch hold it
 under mismatch at tt and ss_cold. `finsizer compare --extracted` reports the
 extracted SFDR of every corner beside the schematic, and the least of them.
+Every SFDR figure is taken with the tone, the references and vcmi from ideal
+sources. A resistance in series with the inputs lowers it, and the margin is
+least at ss_cold (doc/sampling_branch.rst, section 5).
 
 The planted fault tests/faults/inverted_mobility_ratio.patch inverts
 equation 11 in a copy of the project, whose `make layouts` re-sizes the
