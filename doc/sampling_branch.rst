@@ -200,8 +200,8 @@ clocks the branch with the phases of the clock generator's schematic
 simulated at its corner and sample (doc/clock_generator.rst, section 6),
 drives a 1 MHz tone of 0.25 V peak on each side around 0.75 V from ideal
 voltage sources, holds refp, refn, vcmi and the summing nodes with ideal
-sources, and integrates the charge into each of them. After 3 lead-in periods the charges of 64 periods give the
-sequence. Each bit (d = 1 and d = 0) runs in a separate ngspice run, the two
+sources, and integrates the charge into each of them. After 3 lead-in
+periods the charges of 64 periods give the sequence. Each bit (d = 1 and d = 0) runs in a separate ngspice run, the two
 side by side, with the DAC phase of the other bit held off. Each run
 measures Cs of the corner on a bench-side pair of MIM units, and the runner
 refuses a pair whose two values of Cs differ by more than 1e-9 of Cs,
@@ -300,9 +300,8 @@ settings keep the row's corner exact and take half the time. In the run of
 spur on the extracted branch was the third harmonic at ss_cold and the
 second at the other corners.
 
-Every SFDR figure of this section is taken with the tone, the references
-and vcmi from ideal sources. A resistance in series with the inputs lowers
-the SFDR. A copy of sampler_sfdr with 50 ohm in series with inp and inn and
+Every SFDR figure of this section comes from these ideal sources. A
+resistance in series with the inputs lowers the SFDR. A copy of sampler_sfdr with 50 ohm in series with inp and inn and
 10 ohm in series with refp, refn and vcmi was run in the short form on the
 extracted branch (``signoff sim`` of 2026-12-24). It gave 72.83 dB at
 ss_cold and 91.4 dB at tt, against 73.38 dB and 97.8 dB with ideal sources
